@@ -1,0 +1,123 @@
+shel energy: searches with every word missing by one trit
+
+.include $ROOT/spice/shel_wires.sp
+.include $ROOT/spice/shel_row.sp
+.include $ROOT/spice/shel_array.sp
+.include $ROOT/spice/shel_macro.sp
+.include $ROOT/build/stim/onemiss.sp
+
+* the macro has its own supply, so the stimulus buffers and loads are not counted
+vdd VDD 0 {vdd}
+vmacro vddm 0 {vdd}
+vss VSS 0 0
+
+xmacro CLK SRCH WR RD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12
++ SEL13 SEL14 SEL15 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D1_7 D1_8 D1_9 D1_10 D1_11 D1_12
++ D1_13 D1_14 D1_15 D0_0 D0_1 D0_2 D0_3 D0_4 D0_5 D0_6 D0_7 D0_8 D0_9 D0_10 D0_11 D0_12
++ D0_13 D0_14 D0_15 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9
++ MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 Q1_0 Q1_1 Q1_2 Q1_3 Q1_4 Q1_5 Q1_6 Q1_7
++ Q1_8 Q1_9 Q1_10 Q1_11 Q1_12 Q1_13 Q1_14 Q1_15 Q0_0 Q0_1 Q0_2 Q0_3 Q0_4 Q0_5 Q0_6 Q0_7
++ Q0_8 Q0_9 Q0_10 Q0_11 Q0_12 Q0_13 Q0_14 Q0_15 vddm VSS shel_macro
+
+xmatchload0 MATCH0 VSS VSS VDD VDD matchload0 sky130_fd_sc_hd__inv_1
+xmatchload1 MATCH1 VSS VSS VDD VDD matchload1 sky130_fd_sc_hd__inv_1
+xmatchload2 MATCH2 VSS VSS VDD VDD matchload2 sky130_fd_sc_hd__inv_1
+xmatchload3 MATCH3 VSS VSS VDD VDD matchload3 sky130_fd_sc_hd__inv_1
+xmatchload4 MATCH4 VSS VSS VDD VDD matchload4 sky130_fd_sc_hd__inv_1
+xmatchload5 MATCH5 VSS VSS VDD VDD matchload5 sky130_fd_sc_hd__inv_1
+xmatchload6 MATCH6 VSS VSS VDD VDD matchload6 sky130_fd_sc_hd__inv_1
+xmatchload7 MATCH7 VSS VSS VDD VDD matchload7 sky130_fd_sc_hd__inv_1
+xmatchload8 MATCH8 VSS VSS VDD VDD matchload8 sky130_fd_sc_hd__inv_1
+xmatchload9 MATCH9 VSS VSS VDD VDD matchload9 sky130_fd_sc_hd__inv_1
+xmatchload10 MATCH10 VSS VSS VDD VDD matchload10 sky130_fd_sc_hd__inv_1
+xmatchload11 MATCH11 VSS VSS VDD VDD matchload11 sky130_fd_sc_hd__inv_1
+xmatchload12 MATCH12 VSS VSS VDD VDD matchload12 sky130_fd_sc_hd__inv_1
+xmatchload13 MATCH13 VSS VSS VDD VDD matchload13 sky130_fd_sc_hd__inv_1
+xmatchload14 MATCH14 VSS VSS VDD VDD matchload14 sky130_fd_sc_hd__inv_1
+xmatchload15 MATCH15 VSS VSS VDD VDD matchload15 sky130_fd_sc_hd__inv_1
+
+* X-cell probe: cell 0 of a pair holds X and column 0 is searched with 0 (BL low, BLB held),
+* so the probe driver's supply carries the X-cell current during compare
+vprobe vddp 0 {vdd}
+xprobedrv pd1 pd0 VSS VSS pblpre psrchen pwren VSS VSS pbl0 pblb0 vddp VSS shel_bldrv
+xprobeidle VSS VSS VSS VSS pblpre VSS VSS VSS VSS pbl1 pblb1 VDD VSS shel_bldrv
+xprobepair pbl0 pblb0 pbl1 pblb1 pwl VSS VDD VSS pml VDD VSS shel_pair
+xprobecol pbl0 pblb0 VSS shel_column_wires
+cprobeml pml VSS 16f
+* write X (both lines high) from 2 ns to 8 ns, precharge to 12 ns, compare from 12 ns to 30 ns
+vpd1 spd1 0 pwl(0 {vdd} 1.9n {vdd} 2n 0)
+xpd1 spd1 VSS VSS VDD VDD pd1 sky130_fd_sc_hd__inv_2
+vpd0 spd0 0 {vdd}
+xpd0 spd0 VSS VSS VDD VDD pd0 sky130_fd_sc_hd__inv_2
+vpwren spwren 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 8n 0 8.1n {vdd})
+xpwren spwren VSS VSS VDD VDD pwren sky130_fd_sc_hd__inv_2
+vpwl spwl 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 7.5n 0 7.6n {vdd})
+xpwl spwl VSS VSS VDD VDD pwl sky130_fd_sc_hd__inv_2
+vpblpre spblpre 0 pwl(0 0 8.5n 0 8.6n {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd})
+xpblpre spblpre VSS VSS VDD VDD pblpre sky130_fd_sc_hd__inv_2
+vpsrchen spsrchen 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd})
+xpsrchen spsrchen VSS VSS VDD VDD psrchen sky130_fd_sc_hd__inv_2
+
+* column-sense probe: 16 column senses on their own supply, inputs resting at the precharge level
+vsense vdds 0 {vdd}
+xsensedrv0 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl0 sblb0 VDD VSS shel_bldrv
+xsense0 sbl0 sblb0 VSS sq1_0 sq0_0 swb1_0 swb0_0 vdds VSS shel_colsense
+xsensecol0 sbl0 sblb0 VSS shel_column_wires
+xsensedrv1 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl1 sblb1 VDD VSS shel_bldrv
+xsense1 sbl1 sblb1 VSS sq1_1 sq0_1 swb1_1 swb0_1 vdds VSS shel_colsense
+xsensecol1 sbl1 sblb1 VSS shel_column_wires
+xsensedrv2 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl2 sblb2 VDD VSS shel_bldrv
+xsense2 sbl2 sblb2 VSS sq1_2 sq0_2 swb1_2 swb0_2 vdds VSS shel_colsense
+xsensecol2 sbl2 sblb2 VSS shel_column_wires
+xsensedrv3 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl3 sblb3 VDD VSS shel_bldrv
+xsense3 sbl3 sblb3 VSS sq1_3 sq0_3 swb1_3 swb0_3 vdds VSS shel_colsense
+xsensecol3 sbl3 sblb3 VSS shel_column_wires
+xsensedrv4 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl4 sblb4 VDD VSS shel_bldrv
+xsense4 sbl4 sblb4 VSS sq1_4 sq0_4 swb1_4 swb0_4 vdds VSS shel_colsense
+xsensecol4 sbl4 sblb4 VSS shel_column_wires
+xsensedrv5 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl5 sblb5 VDD VSS shel_bldrv
+xsense5 sbl5 sblb5 VSS sq1_5 sq0_5 swb1_5 swb0_5 vdds VSS shel_colsense
+xsensecol5 sbl5 sblb5 VSS shel_column_wires
+xsensedrv6 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl6 sblb6 VDD VSS shel_bldrv
+xsense6 sbl6 sblb6 VSS sq1_6 sq0_6 swb1_6 swb0_6 vdds VSS shel_colsense
+xsensecol6 sbl6 sblb6 VSS shel_column_wires
+xsensedrv7 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl7 sblb7 VDD VSS shel_bldrv
+xsense7 sbl7 sblb7 VSS sq1_7 sq0_7 swb1_7 swb0_7 vdds VSS shel_colsense
+xsensecol7 sbl7 sblb7 VSS shel_column_wires
+xsensedrv8 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl8 sblb8 VDD VSS shel_bldrv
+xsense8 sbl8 sblb8 VSS sq1_8 sq0_8 swb1_8 swb0_8 vdds VSS shel_colsense
+xsensecol8 sbl8 sblb8 VSS shel_column_wires
+xsensedrv9 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl9 sblb9 VDD VSS shel_bldrv
+xsense9 sbl9 sblb9 VSS sq1_9 sq0_9 swb1_9 swb0_9 vdds VSS shel_colsense
+xsensecol9 sbl9 sblb9 VSS shel_column_wires
+xsensedrv10 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl10 sblb10 VDD VSS shel_bldrv
+xsense10 sbl10 sblb10 VSS sq1_10 sq0_10 swb1_10 swb0_10 vdds VSS shel_colsense
+xsensecol10 sbl10 sblb10 VSS shel_column_wires
+xsensedrv11 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl11 sblb11 VDD VSS shel_bldrv
+xsense11 sbl11 sblb11 VSS sq1_11 sq0_11 swb1_11 swb0_11 vdds VSS shel_colsense
+xsensecol11 sbl11 sblb11 VSS shel_column_wires
+xsensedrv12 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl12 sblb12 VDD VSS shel_bldrv
+xsense12 sbl12 sblb12 VSS sq1_12 sq0_12 swb1_12 swb0_12 vdds VSS shel_colsense
+xsensecol12 sbl12 sblb12 VSS shel_column_wires
+xsensedrv13 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl13 sblb13 VDD VSS shel_bldrv
+xsense13 sbl13 sblb13 VSS sq1_13 sq0_13 swb1_13 swb0_13 vdds VSS shel_colsense
+xsensecol13 sbl13 sblb13 VSS shel_column_wires
+xsensedrv14 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl14 sblb14 VDD VSS shel_bldrv
+xsense14 sbl14 sblb14 VSS sq1_14 sq0_14 swb1_14 swb0_14 vdds VSS shel_colsense
+xsensecol14 sbl14 sblb14 VSS shel_column_wires
+xsensedrv15 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl15 sblb15 VDD VSS shel_bldrv
+xsense15 sbl15 sblb15 VSS sq1_15 sq0_15 swb1_15 swb0_15 vdds VSS shel_colsense
+xsensecol15 sbl15 sblb15 VSS shel_column_wires
+
+.option interp
+.tran 0.05n {tstop}
+
+.control
+set num_threads=1
+save i(vmacro) i(vprobe) i(vsense) v(clk) v(match0) v(match5) v(match15)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata energy.txt i(vmacro) i(vprobe) i(vsense) v(clk) v(match0) v(match5) v(match15)
+.endc
+.end

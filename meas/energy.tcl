@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+# tclsh meas/energy.tcl EXPECT [WAVES]
+source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] .. tcl stimulus.tcl]
+
+namespace eval energy {
+    # probe windows of benches/energy.sp, in s
+    variable x_window {20e-9 28e-9}
+    variable sense_window {150e-9 190e-9}
+}
+
+# the last search of the expected results, as {cycle start, its checks}
+proc energy::last_search {expect} {
+    if {![file readable $expect]} {
+        error "$expect: no expected results"
+    }
+    set channel [open $expect r]
+    set last -1
+    set checks {}
+    foreach line [split [read $channel] "\n"] {
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+        lassign $line t node level op
+        if {![string match match* $node]} continue
+        if {$op > $last} {
+            set last $op
+            set checks {}
+        }
+        if {$op == $last} { lappend checks [list $t $node $level] }
+    }
+    close $channel
+    if {$last < 0} {
+        error "$expect: no search"
+    }
+    return [list [expr {[stimulus::edge_time $last] * 1e-9}] $checks]
+}
+
+# supply current flows out of the source's positive node, so ngspice gives it negative
+proc energy::search_energy {wave source start vdd} {
+    set charge [wave::integral $wave "i($source)" $start [expr {$start + 10e-9}]]
+    return [expr {-$charge * $vdd}]
+}
+
+proc energy::mean_current {wave source window} {
+    return [expr {-[wave::mean $wave "i($source)" {*}$window]}]
+}
+
+# only the saved match outputs are checked; a missing one counts as wrong
+proc energy::search_errors {wave checks vdd} {
+    set errors 0
+    foreach check $checks {
+        lassign $check t node level
+        if {![wave::has $wave "v($node)"]} continue
+        if {[wave::logic [wave::at $wave "v($node)" [expr {$t * 1e-9}]] $vdd] ne $level} {
+            incr errors
+        }
+        incr checked
+    }
+    if {![info exists checked]} {
+        error "no match output of the last search was saved"
+    }
+    return $errors
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
+    if {[catch {
+        lassign $argv expect waves
+        if {$waves eq ""} { set waves [file join [wave::run_dir] energy.txt] }
+        set vdd [wave::vdd]
+        set wave [wave::load $waves]
+        lassign [energy::last_search $expect] start checks
+        wave::figure e_search_pj [expr {[energy::search_energy $wave vmacro $start $vdd] * 1e12}]
+        wave::figure i_x_ua [expr {[energy::mean_current $wave vprobe $energy::x_window] * 1e6}]
+        wave::figure i_colsense_ua [expr {[energy::mean_current $wave vsense $energy::sense_window] * 1e6}]
+        wave::figure search_errors [energy::search_errors $wave $checks $vdd] %d
+    } message]} {
+        puts stderr "energy: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,37 @@
+* estimated wire loads of the levels above the leaves, 0.2 fF per um of routed line
+* these stand in for extraction until a level is drawn, and are dropped from a drawn row
+
+* word row: ML, WL, RL, PREN and EVAL each run the 80 um of 8 pairs
+.subckt shel_row_wires ML WL RL PREN EVAL VSS
+cml   ML   VSS 16f
+cwl   WL   VSS 16f
+crl   RL   VSS 16f
+cpren PREN VSS 16f
+ceval EVAL VSS 16f
+.ends
+
+* column: BL and BLB run 16 pairs of 5 um plus 20 um to the drivers and sense
+.subckt shel_column_wires BL BLB VSS
+cbl  BL  VSS 20f
+cblb BLB VSS 20f
+.ends
+
+* global enables: along the 16 word-line drivers (80 um), along the 16 columns (160 um),
+* along the 16 match-line senses (80 um), and each data or select bit from its register
+.subckt shel_global_wires PRENG EVALG WLEN RLEN BLPRE SRCHEN WREN REF RDLAT PRECHN SAE VSS
+cpreng  PRENG  VSS 16f
+cevalg  EVALG  VSS 16f
+cwlen   WLEN   VSS 16f
+crlen   RLEN   VSS 16f
+cblpre  BLPRE  VSS 32f
+csrchen SRCHEN VSS 32f
+cwren   WREN   VSS 32f
+cref    REF    VSS 32f
+crdlat  RDLAT  VSS 32f
+cprechn PRECHN VSS 16f
+csae    SAE    VSS 16f
+.ends
+
+.subckt shel_bit_wire A VSS
+ca A VSS 10f
+.ends

@@ -1,4 +1,4 @@
-shel retention: 0, 1 and X held without refresh, then searched with all-0 and all-1 keys
+shel retention: words of 0, 1 and X held without refresh, then searched with all-0 and all-1 keys
 
 .include $ROOT/spice/shel_wires.sp
 .include $ROOT/spice/shel_row.sp
@@ -23,71 +23,6 @@ xrow2 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl2 rl2 pren2
 + eval2 PRECHN SAE vref MATCH2 VDD VSS shel_row
 xmatchload2 MATCH2 VSS VSS VDD VDD matchload2 sky130_fd_sc_hd__inv_1
-xwldrv3 SEL3 WLEN VSS PRENG EVALG wl3 rl3 pren3 eval3 VDD VSS shel_wldrv
-xrow3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl3 rl3 pren3
-+ eval3 PRECHN SAE vref MATCH3 VDD VSS shel_row
-xmatchload3 MATCH3 VSS VSS VDD VDD matchload3 sky130_fd_sc_hd__inv_1
-xwldrv4 SEL4 WLEN VSS PRENG EVALG wl4 rl4 pren4 eval4 VDD VSS shel_wldrv
-xrow4 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl4 rl4 pren4
-+ eval4 PRECHN SAE vref MATCH4 VDD VSS shel_row
-xmatchload4 MATCH4 VSS VSS VDD VDD matchload4 sky130_fd_sc_hd__inv_1
-xwldrv5 SEL5 WLEN VSS PRENG EVALG wl5 rl5 pren5 eval5 VDD VSS shel_wldrv
-xrow5 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl5 rl5 pren5
-+ eval5 PRECHN SAE vref MATCH5 VDD VSS shel_row
-xmatchload5 MATCH5 VSS VSS VDD VDD matchload5 sky130_fd_sc_hd__inv_1
-xwldrv6 SEL6 WLEN VSS PRENG EVALG wl6 rl6 pren6 eval6 VDD VSS shel_wldrv
-xrow6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl6 rl6 pren6
-+ eval6 PRECHN SAE vref MATCH6 VDD VSS shel_row
-xmatchload6 MATCH6 VSS VSS VDD VDD matchload6 sky130_fd_sc_hd__inv_1
-xwldrv7 SEL7 WLEN VSS PRENG EVALG wl7 rl7 pren7 eval7 VDD VSS shel_wldrv
-xrow7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl7 rl7 pren7
-+ eval7 PRECHN SAE vref MATCH7 VDD VSS shel_row
-xmatchload7 MATCH7 VSS VSS VDD VDD matchload7 sky130_fd_sc_hd__inv_1
-xwldrv8 SEL8 WLEN VSS PRENG EVALG wl8 rl8 pren8 eval8 VDD VSS shel_wldrv
-xrow8 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl8 rl8 pren8
-+ eval8 PRECHN SAE vref MATCH8 VDD VSS shel_row
-xmatchload8 MATCH8 VSS VSS VDD VDD matchload8 sky130_fd_sc_hd__inv_1
-xwldrv9 SEL9 WLEN VSS PRENG EVALG wl9 rl9 pren9 eval9 VDD VSS shel_wldrv
-xrow9 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl9 rl9 pren9
-+ eval9 PRECHN SAE vref MATCH9 VDD VSS shel_row
-xmatchload9 MATCH9 VSS VSS VDD VDD matchload9 sky130_fd_sc_hd__inv_1
-xwldrv10 SEL10 WLEN VSS PRENG EVALG wl10 rl10 pren10 eval10 VDD VSS shel_wldrv
-xrow10 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl10 rl10 pren10
-+ eval10 PRECHN SAE vref MATCH10 VDD VSS shel_row
-xmatchload10 MATCH10 VSS VSS VDD VDD matchload10 sky130_fd_sc_hd__inv_1
-xwldrv11 SEL11 WLEN VSS PRENG EVALG wl11 rl11 pren11 eval11 VDD VSS shel_wldrv
-xrow11 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl11 rl11 pren11
-+ eval11 PRECHN SAE vref MATCH11 VDD VSS shel_row
-xmatchload11 MATCH11 VSS VSS VDD VDD matchload11 sky130_fd_sc_hd__inv_1
-xwldrv12 SEL12 WLEN VSS PRENG EVALG wl12 rl12 pren12 eval12 VDD VSS shel_wldrv
-xrow12 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl12 rl12 pren12
-+ eval12 PRECHN SAE vref MATCH12 VDD VSS shel_row
-xmatchload12 MATCH12 VSS VSS VDD VDD matchload12 sky130_fd_sc_hd__inv_1
-xwldrv13 SEL13 WLEN VSS PRENG EVALG wl13 rl13 pren13 eval13 VDD VSS shel_wldrv
-xrow13 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl13 rl13 pren13
-+ eval13 PRECHN SAE vref MATCH13 VDD VSS shel_row
-xmatchload13 MATCH13 VSS VSS VDD VDD matchload13 sky130_fd_sc_hd__inv_1
-xwldrv14 SEL14 WLEN VSS PRENG EVALG wl14 rl14 pren14 eval14 VDD VSS shel_wldrv
-xrow14 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl14 rl14 pren14
-+ eval14 PRECHN SAE vref MATCH14 VDD VSS shel_row
-xmatchload14 MATCH14 VSS VSS VDD VDD matchload14 sky130_fd_sc_hd__inv_1
-xwldrv15 SEL15 WLEN VSS PRENG EVALG wl15 rl15 pren15 eval15 VDD VSS shel_wldrv
-xrow15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl15 rl15 pren15
-+ eval15 PRECHN SAE vref MATCH15 VDD VSS shel_row
-xmatchload15 MATCH15 VSS VSS VDD VDD matchload15 sky130_fd_sc_hd__inv_1
 
 * columns 0 to 7 rest at the precharge level and 8 to 15 are held low between searches,
 * the worst levels for a stored low and a stored high

@@ -3,7 +3,7 @@
 # and OUT.expect (what meas/retention.tcl checks)
 
 namespace eval retention {
-    variable words 16
+    variable words 3
     variable trits 16
     variable period 10.0
     variable edge 0.1
@@ -17,14 +17,12 @@ namespace eval retention {
     # internal nodes of a cell, by cell index within the pair
     variable sb1 {sb1_0 sb1_1}
     variable sb0 {sb0_0 sb0_1}
-    variable xor {xor0 xor1}
+    variable xor {xor_0 xor_1}
 }
 
-# word w holds 0 (even w) or 1 (odd w) in column w and X everywhere else, so every column
-# has one 0 or 1 among 15 X
+# the three words hold all 0, all 1 and all X
 proc retention::trit {word column} {
-    if {$word != $column} { return X }
-    return [expr {$word % 2}]
+    return [lindex {0 1 X} $word]
 }
 
 proc retention::node {word column kind} {

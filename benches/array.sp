@@ -67,8 +67,8 @@ xq0load14 Q0_14 VSS VSS VDD VDD q0load14 sky130_fd_sc_hd__inv_1
 xq1load15 Q1_15 VSS VSS VDD VDD q1load15 sky130_fd_sc_hd__inv_1
 xq0load15 Q0_15 VSS VSS VDD VDD q0load15 sky130_fd_sc_hd__inv_1
 
-.option interp
-.tran 0.1n {tstop}
+* steps up to 1 ns between edges; the measurements interpolate
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1

@@ -47,13 +47,13 @@ cprobeml pml VSS 16f
 * write X (both lines high) from 2 ns to 8 ns, precharge to 12 ns, compare from 12 ns to 30 ns
 vpd1 spd1 0 pwl(0 {vdd} 1.9n {vdd} 2n 0)
 xpd1 spd1 VSS VSS VDD VDD pd1 sky130_fd_sc_hd__inv_2
-vpd0 spd0 0 {vdd}
+vpd0 spd0 0 pwl(0 {vdd} 1.9n {vdd} 2n 0 8.5n 0 8.6n {vdd})
 xpd0 spd0 VSS VSS VDD VDD pd0 sky130_fd_sc_hd__inv_2
 vpwren spwren 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 8n 0 8.1n {vdd})
 xpwren spwren VSS VSS VDD VDD pwren sky130_fd_sc_hd__inv_2
 vpwl spwl 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 7.5n 0 7.6n {vdd})
 xpwl spwl VSS VSS VDD VDD pwl sky130_fd_sc_hd__inv_2
-vpblpre spblpre 0 pwl(0 0 8.5n 0 8.6n {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd})
+vpblpre spblpre 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0 12n 0 12.1n {vdd})
 xpblpre spblpre VSS VSS VDD VDD pblpre sky130_fd_sc_hd__inv_2
 vpsrchen spsrchen 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd})
 xpsrchen spsrchen VSS VSS VDD VDD psrchen sky130_fd_sc_hd__inv_2
@@ -109,8 +109,8 @@ xsensedrv15 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl15 sblb15 VDD VSS shel_bldrv
 xsense15 sbl15 sblb15 VSS sq1_15 sq0_15 swb1_15 swb0_15 vdds VSS shel_colsense
 xsensecol15 sbl15 sblb15 VSS shel_column_wires
 
-.option interp
-.tran 0.05n {tstop}
+* the supply current is integrated over the simulator's own time points
+.tran 0.05n {tstop} 0 1n
 
 .control
 set num_threads=1

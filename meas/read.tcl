@@ -44,9 +44,10 @@ proc read_meas::measure {wave vdd} {
         error "[dict get $wave path]: the held read line does not fall before the timed read"
     }
 
-    # held read: both crossings, while the read line is high
+    # held read: both crossings while the read line is high, and the lowest opposite line
     set reads {}
     set falses {}
+    set floors {}
     foreach pair $lines {
         lassign $pair true opposite
         set at [wave::cross $wave $true $trip fall $held_start]
@@ -58,6 +59,7 @@ proc read_meas::measure {wave vdd} {
         if {$at ne "" && $at < $held_end} {
             lappend falses [expr {$at - $held_start}]
         }
+        lappend floors [wave::at $wave $opposite $held_end]
     }
 
     # timed read: both lines at the capture edge, and the latched trits
@@ -86,6 +88,7 @@ proc read_meas::measure {wave vdd} {
         trip $trip \
         t_read [wave::worst $reads max] \
         held [expr {$held_end - $held_start}] \
+        opposite_margin [expr {[wave::worst $floors min] - $trip}] \
         t_rdlat [expr {$capture - $timed_start}] \
         v_true [wave::worst $true_levels max] \
         v_opposite [wave::worst $opposite_levels min] \
@@ -106,6 +109,7 @@ proc read_meas::report {result} {
     } else {
         wave::figure t_false_beyond_ns [expr {[dict get $result held] * 1e9}]
     }
+    wave::figure v_opposite_margin_mv [expr {[dict get $result opposite_margin] * 1e3}]
     wave::figure t_rdlat_ns [expr {[dict get $result t_rdlat] * 1e9}]
     wave::figure v_trip [dict get $result trip]
     wave::figure v_true_at_rdlat [dict get $result v_true]

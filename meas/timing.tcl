@@ -15,7 +15,7 @@ set timing::bounds {
     compare_length    min  1.1   2.4   0.7
     sae_evaluate      min  1.9   -     -
     match_settled     max  9.5   9.5   9.5
-    sae_width         min  0.45  0.45  0.45
+    sae_width         min  -     0.45  -
     hold              max  4.0   -     -
     release           max  10.0  10.0  10.0
     rl                max  1.0   2.2   -

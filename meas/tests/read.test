@@ -136,4 +136,14 @@ test read-14 "the report prints the held time in place of a false trip" -body {
     read_meas::report [measure report.txt]
 } -output "*t_read_ns = 1.5\nt_false_beyond_ns = 18\n*read_errors = 0\n" -match glob
 
+test read-15 "opposite line margin at the end of the held read, worst of both columns" -body {
+    set a [dict get [measure margin_a.txt {v(blb0) {0 1.2 31 1.2 40 1.1 49.5 1.1 50 1.2} v(bl1) {0 1.2 31 1.2 40 1.0 49.5 1.0 50 1.2}}] opposite_margin]
+    set b [dict get [measure margin_b.txt {v(blb0) {0 1.2 31 1.2 40 1.0 49.5 1.0 50 1.2} v(bl1) {0 1.2 31 1.2 40 1.1 49.5 1.1 50 1.2}}] opposite_margin]
+    list [format %.3f $a] [format %.3f $b]
+} -result {0.100 0.100}
+
+test read-16 "an opposite line below the trip gives a negative margin" -body {
+    format %.3f [dict get [measure margin_c.txt {v(blb0) {0 1.2 31 1.2 40 0.8 49.5 0.8 50 1.2}}] opposite_margin]
+} -result -0.100
+
 cleanupTests

@@ -33,21 +33,25 @@ so a mismatching cell's XOR node would follow it down and its word would match. 
 is sized to hold the line above the mismatching XOR node's threshold with X stored in all
 15 other words of the column, at every corner, and the mlsense bench stores exactly that.
 
-### XOR precharge in search cycles only, PREN high during reads
-PREN and PRECHN go low only in a search cycle. In a read or refresh cycle PREN stays high in
-every word, so the XOR nodes of unselected words float and their Tpre devices cannot hold a
-falling bit line near the sense trip. PRECHN stays low until the evaluate edge, and PREN ends
-at the compare edge.
+### XOR and match-line precharge from CLK, PREN high during reads
+PRENG and PRECHN go low straight from CLK in every cycle, one gate after CLK rise, instead of
+waiting for the registered SRCH. A precharge that waited for the request started about
+0.45 ns after CLK at tt and lasted only 0.3 ns at ff. In a search PRENG ends at the compare
+edge and PRECHN at the evaluate edge. In a read or refresh PRENG is back high before RL rises
+(0.14 ns before at tt), so the XOR nodes of unselected words float while the lines fall and
+their Tpre devices cannot hold a falling bit line near the sense trip.
 
-### Read latch and its bound
-The column sense latch is transparent while RDLAT is high and captures on its falling edge,
-which is the RDLAT time in the edge table. X cells in unselected words start to join BL to
-BLB once the falling line drops a threshold below their stored high, so the opposite line of
-a stored 0 or 1 falls later and reaches its trip some time after the true line. RDLAT must
-fall after the true line of the weakest stored high reaches the trip and before the opposite
-line does, with X stored in the other 15 words of the column. The timing block derives RDLAT
-from a replica column where a delay chain cannot keep inside both bounds at every corner. The
-read bench prints both lines at the RDLAT edge.
+### Read clamp
+The column sense latch is transparent while RDLAT is high and captures on its falling edge.
+X cells in unselected words join BL to BLB once the falling line drops a threshold below
+their stored high, so without help the opposite line of a stored 0 or 1 reaches its trip
+about 2.3 read times after RL, which leaves no window for RDLAT at ff. While RDLAT is high,
+each bit-line driver therefore clamps both lines through a switched nfet_01v8_lvt and a
+diode-connected nfet_01v8 from VDD, just above the level at which an X cell turns on. The
+column inverter's trip sits above the clamp at every corner, so RDLAT needs only its earliest
+bound. The clamp is off in compare and write, because a matching search needs its low line
+near 0 V. RDLAT is an added input of `shel_bldrv`. The read bench prints both lines at the
+RDLAT edge.
 
 ### Refresh
 A refresh is a cycle with both RD and WR registered high (REF). RL falls before the
@@ -60,3 +64,28 @@ length rather than width. A DC sweep of one device (threshold at 100 nA x W/L an
 gave 0.78 V for 1/0.15 um, 0.75 V for 3/0.15 um and 0.64 V for 1/1 um at ss -40 C, and
 0.56 V for 1/1 um at tt 27 C. A long Tc is also weak, which keeps the X-cell current near its
 10 uA budget.
+
+### Delay cells
+The timing chain uses the kit's clkdlybuf4s15, clkdlybuf4s25 and clkdlybuf4s50 cells with
+clkinv_1 pairs, because ngspice stops on the dlygate4sd3_1's hvt pMOS model at ss -40 C in the
+kit's binned models. Under the continuous models used for sign-off the chain stretches about
+1.7 times at ss and 0.72 times at ff against tt, less than the plan's 1.9 to 2.2 times.
+
+## Design failures
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| shel_pair | a falling line pulled a stored high down by about 130 mV through Tc (2/1) | the floating storage gate follows Tc's channel | Tc kept at 1/1 with a 16 fF MIM capacitor (about twice its gate) on each storage node, 80 mV left |
+| shel_pair | the matched word reads as a miss at ss -40 C and fs 85 C, 1.62 V, with the compare window of the tt edge times | the stored high written through the nfet_01v8 access device is only 0.80 to 0.85 V, so the matching XOR falls too slowly | open; the same deck passes with the 2.4 ns compare window of the ss bound (scratch run), so the mlsense bench must take corner edges or the cell needs more Tc current |
+| shel_pair | read at ss -40 C takes 17.1 ns (read bench) | stored high 0.745 V after a 3.5 ns write-back through Tw 0.5/0.5 leaves Tc near threshold | open, the cell needs about five times the read current at ss |
+| shel_vref | the first divider drew 86 uA at tt | sheet resistance of res_high_po_0p35 misread | L = 60 um, about 15 uA |
+| mlsense bench | the trip search always returned the top of its range | the bisection moved the wrong bound | MATCH high moves the upper bound down; a trip at a range end is an error |
+| shel_bldrv | the first read clamp (two 4/1 diode drops) settled at 0.45 to 0.50 V at ff, below the X-cell turn-on, and the opposite line tripped 7.5 ns after RL | clamp too low | first drop is an RDLAT-switched 8/0.15 lvt device, clamp 0.62 V at ff, the opposite line then holds over 17.8 ns at every corner |
+| shel_bldrv | BLPRE falling pulled both floating lines down by about 0.1 V at read start | gate charge of the 12 um pull-up | pull-up reduced to 6 um |
+| shel_colsense | read time 4.14 ns at fs | inverter trip too low under the precharge level | weaker nMOS (0.5 um) raises the trip and cuts line load, fs 2.24 ns |
+| shel_colsense | a 4 um sense pMOS and 12 um clamp diodes made the read slower | added line capacitance outweighed the higher trip | reverted |
+| shel_timing | REF, WREN and WLEN came up at the start of a refresh cycle | a 0.15 ns reset pulse did not clear the write-back and restore latches | those latches are reset by the 0.4 ns precharge window |
+| shel_timing | enable edges of 0.5 to 1 ns | three-high pull-up gates driving 16 loads | WREN from nor2_4 |
+| shel_timing | pulses narrowed about 0.065 ns a stage | clkdlybuf4s50 rises slower than it falls | an inverter after each long delay cell |
+| benches | a 16-row netlist took minutes to start, and the macro ran at 7 minutes for 60 ns | ngspice's expansion of the kit's device subcircuits grows faster than the device count, and the default sparse solver dominated | `skywaterpdk` at start-up and the KLU solver, about three times faster |
+| retention bench | a 16-row retention run took over 9 minutes | device count | three rows (all 0, all 1, all X), the stored high beside 15 X words is left to the read bench |

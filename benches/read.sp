@@ -7,18 +7,20 @@ vss VSS 0 0
 
 * write-back pulse length at the corner, the shortest at low supply
 .param wbpulse = {vdd < 1.7 ? 3.5n : 7n}
+* RL rise to RDLAT fall of the timing block: fs at low supply, tt, ff
+.param rdwindow = {vdd < 1.7 ? 3.05n : vdd < 1.9 ? 2.46n : 1.82n}
 
 * global enables
-vBLPRE_n BLPRE_n 0 PWL(0 0 0.3n 0 0.4n {vdd} 30.5n {vdd} 30.6n 0 31n 0 31.1n {vdd} 49.1n {vdd} 49.2n 0 50.2n 0 50.3n {vdd} 60.5n {vdd} 60.6n 0 61n 0 61.1n {vdd} 63n {vdd} 63.1n 0 65n 0 65.1n {vdd})
+vBLPRE_n BLPRE_n 0 PWL(0 0 0.3n 0 0.4n {vdd} 30.5n {vdd} 30.6n 0 31n 0 31.1n {vdd} 49.1n {vdd} 49.2n 0 50.2n 0 50.3n {vdd} 60.5n {vdd} 60.6n 0 61n 0 61.1n {vdd} {61.2n+rdwindow} {vdd} {61.3n+rdwindow} 0)
 xBLPRE BLPRE_n VSS VSS VDD VDD BLPRE sky130_fd_sc_hd__inv_2
 vWREN_n WREN_n 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0 10.2n 0 10.3n {vdd} 10.5n {vdd} 10.6n 0 20.2n 0 20.3n {vdd} 20.5n {vdd} 20.6n 0 30.2n 0 30.3n {vdd} 50.5n {vdd} 50.6n 0 60.2n 0 60.3n {vdd})
 xWREN WREN_n VSS VSS VDD VDD WREN sky130_fd_sc_hd__inv_2
 vWLEN_n WLEN_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 10.2n 0 10.3n {vdd} {13.2n} {vdd} {13.2n+0.1n} 0 {13.2n+wbpulse} 0 {13.2n+wbpulse+0.1n} {vdd} 21n {vdd} 21.1n 0 30.2n 0 30.3n {vdd} 51n {vdd} 51.1n 0 60.2n 0 60.3n {vdd})
 xWLEN WLEN_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_2
 * the first read holds the read line for the crossing times, the second is timed
-vRLEN_n RLEN_n 0 PWL(0 {vdd} 31n {vdd} 31.1n 0 49n 0 49.1n {vdd} 61n {vdd} 61.1n 0 62.9n 0 63n {vdd})
+vRLEN_n RLEN_n 0 PWL(0 {vdd} 31n {vdd} 31.1n 0 49n 0 49.1n {vdd} 61n {vdd} 61.1n 0 {61n+rdwindow} 0 {61.1n+rdwindow} {vdd})
 xRLEN RLEN_n VSS VSS VDD VDD RLEN sky130_fd_sc_hd__inv_2
-vRDLAT_n RDLAT_n 0 PWL(0 {vdd} 31n {vdd} 31.1n 0 49n 0 49.1n {vdd} 61n {vdd} 61.1n 0 62.9n 0 63n {vdd})
+vRDLAT_n RDLAT_n 0 PWL(0 {vdd} 31n {vdd} 31.1n 0 49n 0 49.1n {vdd} 61n {vdd} 61.1n 0 {61n+rdwindow} 0 {61.1n+rdwindow} {vdd})
 xRDLAT RDLAT_n VSS VSS VDD VDD RDLAT sky130_fd_sc_hd__inv_2
 vSRCHEN_n SRCHEN_n 0 {vdd}
 xSRCHEN SRCHEN_n VSS VSS VDD VDD SRCHEN sky130_fd_sc_hd__inv_2
@@ -159,7 +161,7 @@ xq0_1load q0_1 VSS VSS VDD VDD q0_1_load sky130_fd_sc_hd__inv_1
 vramp ramp 0 PWL(0 {vdd} 60n 0)
 xtrip ramp ramp VDD trip_q1 trip_q0 trip_wb1 trip_wb0 VDD VSS shel_colsense
 
-.tran 50p 65n
+.tran 50p 67n
 
 .control
 set num_threads=1

@@ -161,7 +161,7 @@ C {sky130_stdcells/buf_1.sym} 3550 2850 0 0 {name=x130 VGND=VSS VNB=VSS VPB=VDD 
 C {lab_pin.sym} 3510 2850 0 0 {name=l87 lab=capture_7}
 C {lab_pin.sym} 3590 2850 0 0 {name=l88 lab=capture_8}
 C {sky130_stdcells/buf_1.sym} 3700 2850 0 0 {name=x131 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3660 2850 0 0 {name=l89 lab=capture_8}
+C {lab_pin.sym} 3660 2850 0 0 {name=l89 lab=capture_9}
 C {lab_pin.sym} 3740 2850 0 0 {name=l90 lab=tap_capture}
 C {sky130_stdcells/buf_1.sym} 2500 3000 0 0 {name=x132 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2460 3000 0 0 {name=l91 lab=tap_capture}
@@ -306,7 +306,7 @@ C {sky130_stdcells/a22oi_1.sym} 1500 1200 0 0 {name=x52 VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 1420 1140 0 0 {name=l190 lab=search_q}
 C {lab_pin.sym} 1420 1180 0 0 {name=l191 lab=compare}
 C {lab_pin.sym} 1420 1220 0 0 {name=l192 lab=read_q}
-C {lab_pin.sym} 1420 1260 0 0 {name=l193 lab=read_window}
+C {lab_pin.sym} 1420 1260 0 0 {name=l193 lab=read_window_hold}
 C {lab_pin.sym} 1580 1200 0 0 {name=l194 lab=lines_free}
 C {sky130_stdcells/a21oi_1.sym} 1500 1350 0 0 {name=x53 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1420 1310 0 0 {name=l195 lab=refresh_op}
@@ -319,3 +319,15 @@ C {lab_pin.sym} 1740 1300 0 0 {name=l200 lab=not_writing}
 C {lab_pin.sym} 1740 1340 0 0 {name=l201 lab=settled}
 C {lab_pin.sym} 1860 1300 0 0 {name=l202 lab=BLPRE}
 T {x4: 16 bit-line drivers and 32 fF} 1740 1370 0 0 0.2 0.2 {}
+T {an x trit reads about 0.3 ns after a 0 or 1} 5000 2870 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 5000 2950 0 0 {name=x133 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 4960 2950 0 0 {name=l900 lab=capture_8}
+C {lab_pin.sym} 5040 2950 0 0 {name=l901 lab=capture_9}
+T {lines stay free until the column latches have captured} 5000 3070 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 5000 3150 0 0 {name=x134 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 4960 3150 0 0 {name=l902 lab=read_window}
+C {lab_pin.sym} 5040 3150 0 0 {name=l903 lab=read_window_late}
+C {sky130_stdcells/or2_1.sym} 5300 3150 0 0 {name=x135 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 5240 3130 0 0 {name=l904 lab=read_window}
+C {lab_pin.sym} 5240 3170 0 0 {name=l905 lab=read_window_late}
+C {lab_pin.sym} 5360 3150 0 0 {name=l906 lab=read_window_hold}

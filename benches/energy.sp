@@ -58,56 +58,11 @@ xpblpre spblpre VSS VSS VDD VDD pblpre sky130_fd_sc_hd__inv_2
 vpsrchen spsrchen 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd})
 xpsrchen spsrchen VSS VSS VDD VDD psrchen sky130_fd_sc_hd__inv_2
 
-* column-sense probe: 16 column senses on their own supply, inputs resting at the precharge level
+* column-sense probe: one column sense on its own supply, inputs resting at the precharge level
 vsense vdds 0 {vdd}
 xsensedrv0 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl0 sblb0 VDD VSS shel_bldrv
 xsense0 sbl0 sblb0 VSS sq1_0 sq0_0 swb1_0 swb0_0 vdds VSS shel_colsense
 xsensecol0 sbl0 sblb0 VSS shel_column_wires
-xsensedrv1 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl1 sblb1 VDD VSS shel_bldrv
-xsense1 sbl1 sblb1 VSS sq1_1 sq0_1 swb1_1 swb0_1 vdds VSS shel_colsense
-xsensecol1 sbl1 sblb1 VSS shel_column_wires
-xsensedrv2 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl2 sblb2 VDD VSS shel_bldrv
-xsense2 sbl2 sblb2 VSS sq1_2 sq0_2 swb1_2 swb0_2 vdds VSS shel_colsense
-xsensecol2 sbl2 sblb2 VSS shel_column_wires
-xsensedrv3 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl3 sblb3 VDD VSS shel_bldrv
-xsense3 sbl3 sblb3 VSS sq1_3 sq0_3 swb1_3 swb0_3 vdds VSS shel_colsense
-xsensecol3 sbl3 sblb3 VSS shel_column_wires
-xsensedrv4 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl4 sblb4 VDD VSS shel_bldrv
-xsense4 sbl4 sblb4 VSS sq1_4 sq0_4 swb1_4 swb0_4 vdds VSS shel_colsense
-xsensecol4 sbl4 sblb4 VSS shel_column_wires
-xsensedrv5 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl5 sblb5 VDD VSS shel_bldrv
-xsense5 sbl5 sblb5 VSS sq1_5 sq0_5 swb1_5 swb0_5 vdds VSS shel_colsense
-xsensecol5 sbl5 sblb5 VSS shel_column_wires
-xsensedrv6 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl6 sblb6 VDD VSS shel_bldrv
-xsense6 sbl6 sblb6 VSS sq1_6 sq0_6 swb1_6 swb0_6 vdds VSS shel_colsense
-xsensecol6 sbl6 sblb6 VSS shel_column_wires
-xsensedrv7 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl7 sblb7 VDD VSS shel_bldrv
-xsense7 sbl7 sblb7 VSS sq1_7 sq0_7 swb1_7 swb0_7 vdds VSS shel_colsense
-xsensecol7 sbl7 sblb7 VSS shel_column_wires
-xsensedrv8 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl8 sblb8 VDD VSS shel_bldrv
-xsense8 sbl8 sblb8 VSS sq1_8 sq0_8 swb1_8 swb0_8 vdds VSS shel_colsense
-xsensecol8 sbl8 sblb8 VSS shel_column_wires
-xsensedrv9 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl9 sblb9 VDD VSS shel_bldrv
-xsense9 sbl9 sblb9 VSS sq1_9 sq0_9 swb1_9 swb0_9 vdds VSS shel_colsense
-xsensecol9 sbl9 sblb9 VSS shel_column_wires
-xsensedrv10 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl10 sblb10 VDD VSS shel_bldrv
-xsense10 sbl10 sblb10 VSS sq1_10 sq0_10 swb1_10 swb0_10 vdds VSS shel_colsense
-xsensecol10 sbl10 sblb10 VSS shel_column_wires
-xsensedrv11 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl11 sblb11 VDD VSS shel_bldrv
-xsense11 sbl11 sblb11 VSS sq1_11 sq0_11 swb1_11 swb0_11 vdds VSS shel_colsense
-xsensecol11 sbl11 sblb11 VSS shel_column_wires
-xsensedrv12 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl12 sblb12 VDD VSS shel_bldrv
-xsense12 sbl12 sblb12 VSS sq1_12 sq0_12 swb1_12 swb0_12 vdds VSS shel_colsense
-xsensecol12 sbl12 sblb12 VSS shel_column_wires
-xsensedrv13 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl13 sblb13 VDD VSS shel_bldrv
-xsense13 sbl13 sblb13 VSS sq1_13 sq0_13 swb1_13 swb0_13 vdds VSS shel_colsense
-xsensecol13 sbl13 sblb13 VSS shel_column_wires
-xsensedrv14 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl14 sblb14 VDD VSS shel_bldrv
-xsense14 sbl14 sblb14 VSS sq1_14 sq0_14 swb1_14 swb0_14 vdds VSS shel_colsense
-xsensecol14 sbl14 sblb14 VSS shel_column_wires
-xsensedrv15 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl15 sblb15 VDD VSS shel_bldrv
-xsense15 sbl15 sblb15 VSS sq1_15 sq0_15 swb1_15 swb0_15 vdds VSS shel_colsense
-xsensecol15 sbl15 sblb15 VSS shel_column_wires
 
 * the supply current is integrated over the simulator's own time points
 .tran 0.05n {tstop} 0 1n

@@ -6,23 +6,27 @@ shel mlsense: single-mismatch and matched match lines against the trip of their 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* global enables at the tt times of the cycle table
-vblpre BLPRE_n VSS pwl(0 {0} 2.2n {0} 2.3n {vdd} 22.5n {vdd} 22.6n {0} 22.9n {0} 23n {vdd} 28n {vdd} 28.1n {0})
+* compare window of the timing block at the supply (1.62 V: fs, the shortest of ss, sf and
+* fs; 1.80 V: tt; 1.98 V: ff), less the 1.1 ns of the edges below
+.param late = {vdd < 1.7 ? 0.7n : vdd < 1.9 ? 0.28n : 0}
+
+* global enables
+vblpre BLPRE_n VSS pwl(0 {0} 2.2n {0} 2.3n {vdd} 22.5n {vdd} 22.6n {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})
 xin_blpre BLPRE_n VSS VSS VDD VDD BLPRE sky130_fd_sc_hd__inv_2
 vwren WREN_n VSS pwl(0 {vdd} 2.5n {vdd} 2.6n {0} 12.2n {0} 12.3n {vdd} 12.5n {vdd} 12.6n {0} 22.2n {0} 22.3n {vdd})
 xin_wren WREN_n VSS VSS VDD VDD WREN sky130_fd_sc_hd__inv_2
 vwlen WLEN_n VSS pwl(0 {vdd} 3n {vdd} 3.1n {0} 12.2n {0} 12.3n {vdd} 13n {vdd} 13.1n {0} 22.2n {0} 22.3n {vdd})
 xin_wlen WLEN_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_2
-vsrchen SRCHEN_n VSS pwl(0 {vdd} 22.9n {vdd} 23n {0} 28n {0} 28.1n {vdd})
+vsrchen SRCHEN_n VSS pwl(0 {vdd} 22.9n {vdd} 23n {0} {28n+late} {0} {28.1n+late} {vdd})
 xin_srchen SRCHEN_n VSS VSS VDD VDD SRCHEN sky130_fd_sc_hd__inv_2
 vpreng PRENG_n VSS pwl(0 {0} 22.5n {0} 22.6n {vdd} 22.9n {vdd} 23n {0})
 xin_preng PRENG_n VSS VSS VDD VDD PRENG sky130_fd_sc_hd__inv_2
-vevalg EVALG_n VSS pwl(0 {vdd} 24n {vdd} 24.1n {0} 28n {0} 28.1n {vdd})
+vevalg EVALG_n VSS pwl(0 {vdd} {24n+late} {vdd} {24.1n+late} {0} {28n+late} {0} {28.1n+late} {vdd})
 xin_evalg EVALG_n VSS VSS VDD VDD EVALG sky130_fd_sc_hd__inv_2
-vprechn PRECHN_n VSS pwl(0 {vdd} 0.5n {vdd} 0.6n {0} 22.5n {0} 22.6n {vdd} 24n {vdd} 24.1n {0})
+vprechn PRECHN_n VSS pwl(0 {vdd} 0.5n {vdd} 0.6n {0} 22.5n {0} 22.6n {vdd} {24n+late} {vdd} {24.1n+late} {0})
 xin_prechn PRECHN_n VSS VSS VDD VDD PRECHN sky130_fd_sc_hd__inv_2
 * the first sense pulse serves the trip search, before any line moves, and sets both outputs high
-vsae SAE_n VSS pwl(0 {vdd} 0.8n {vdd} 0.9n {0} 1.3n {0} 1.4n {vdd} 27n {vdd} 27.1n {0} 28n {0} 28.1n {vdd})
+vsae SAE_n VSS pwl(0 {vdd} 0.8n {vdd} 0.9n {0} 1.3n {0} 1.4n {vdd} {27n+late} {vdd} {27.1n+late} {0} {28n+late} {0} {28.1n+late} {vdd})
 xin_sae SAE_n VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_2
 xglobal PRENG EVALG WLEN VSS BLPRE SRCHEN WREN VSS VSS PRECHN SAE VSS shel_global_wires
 
@@ -59,9 +63,9 @@ xcolwires1 bl1 blb1 VSS shel_column_wires
 * with the real drivers
 vbl_even bl_even_n VSS pwl(0 {0} 12.5n {0} 12.6n {vdd} 22.2n {vdd} 22.3n {0})
 xin_bl_even bl_even_n VSS VSS VDD VDD bl_even sky130_fd_sc_hd__inv_2
-vblb_even blb_even_n VSS pwl(0 {0} 22.9n {0} 23n {vdd} 28n {vdd} 28.1n {0})
+vblb_even blb_even_n VSS pwl(0 {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})
 xin_blb_even blb_even_n VSS VSS VDD VDD blb_even sky130_fd_sc_hd__inv_2
-vbl_odd bl_odd_n VSS pwl(0 {0} 22.9n {0} 23n {vdd} 28n {vdd} 28.1n {0})
+vbl_odd bl_odd_n VSS pwl(0 {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})
 xin_bl_odd bl_odd_n VSS VSS VDD VDD bl_odd sky130_fd_sc_hd__inv_2
 vblb_odd blb_odd_n VSS pwl(0 {0} 12.5n {0} 12.6n {vdd} 22.2n {vdd} 22.3n {0})
 xin_blb_odd blb_odd_n VSS VSS VDD VDD blb_odd sky130_fd_sc_hd__inv_2
@@ -163,7 +167,7 @@ alter rforce_a = 1e15
 alter rforce_b = 1e15
 delete all
 save v(eval_a) v(xrow_a.ml) v(xrow_b.ml) v(match_a) v(match_b) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1)
-tran 50p 29n
+tran 50p 30n
 let trip_a = v(xrow_a.ml) * 0 + $trip_a
 let trip_b = v(xrow_a.ml) * 0 + $trip_b
 set wr_singlescale

@@ -5,28 +5,14 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval array_meas {}
 
 proc array_meas::read_expect {path} {
-    if {![file readable $path]} {
-        error "$path: no expected results"
-    }
-    set channel [open $path r]
     set checks {}
-    set number 0
-    foreach line [split [read $channel] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
+    foreach row [wave::read_rows $path 5] {
+        lassign $row number line fields
         lassign $fields t node level op source
-        if {[llength $fields] != 5 || ![string is double -strict $t]
-                || $level ni {0 1} || ![string is integer -strict $op]} {
-            close $channel
+        if {![string is double -strict $t] || $level ni {0 1} || ![string is integer -strict $op]} {
             error "$path:$number: malformed check '$line'"
         }
-        lappend checks [list $t $node $level $op $source]
-    }
-    close $channel
-    if {[llength $checks] == 0} {
-        error "$path: no check"
+        lappend checks $fields
     }
     return $checks
 }

@@ -7,6 +7,8 @@ namespace eval energy {
     # probe windows of benches/energy.sp, in s
     variable x_window {20e-9 28e-9}
     variable sense_window {150e-9 190e-9}
+    # the bench probes one column sense; the macro has 16
+    variable columns 16
 }
 
 # the last search of the expected results, as {cycle start, its checks}
@@ -70,7 +72,7 @@ if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
         lassign [energy::last_search $expect] start checks
         wave::figure e_search_pj [expr {[energy::search_energy $wave vmacro $start $vdd] * 1e12}]
         wave::figure i_x_ua [expr {[energy::mean_current $wave vprobe $energy::x_window] * 1e6}]
-        wave::figure i_colsense_ua [expr {[energy::mean_current $wave vsense $energy::sense_window] * 1e6}]
+        wave::figure i_colsense_ua [expr {$energy::columns * [energy::mean_current $wave vsense $energy::sense_window] * 1e6}]
         wave::figure search_errors [energy::search_errors $wave $checks $vdd] %d
     } message]} {
         puts stderr "energy: $message"

@@ -5,28 +5,15 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval retention_meas {}
 
 proc retention_meas::read_expect {path} {
-    if {![file readable $path]} {
-        error "$path: no expected results"
-    }
-    set channel [open $path r]
     set checks {}
-    set number 0
-    foreach line [split [read $channel] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
+    foreach row [wave::read_rows $path 5] {
+        lassign $row number line fields
         lassign $fields t node level hold kind
-        if {[llength $fields] != 5 || ![string is double -strict $t] || $level ni {0 1}
+        if {![string is double -strict $t] || $level ni {0 1}
                 || ![string is double -strict $hold] || $kind ni {xor match stored}} {
-            close $channel
             error "$path:$number: malformed check '$line'"
         }
-        lappend checks [list $t $node $level $hold $kind]
-    }
-    close $channel
-    if {[llength $checks] == 0} {
-        error "$path: no check"
+        lappend checks $fields
     }
     return $checks
 }

@@ -199,3 +199,30 @@ proc wave::integral {wave name t0 t1} {
 proc wave::mean {wave name t0 t1} {
     return [expr {[integral $wave $name $t0 $t1] / ($t1 - $t0)}]
 }
+
+# rows of a results table: {line-number text fields} for each line that is not blank or a
+# comment, every row with exactly width fields
+proc wave::read_rows {path width} {
+    if {![file readable $path]} {
+        error "$path: no expected results"
+    }
+    set channel [open $path r]
+    set rows {}
+    set number 0
+    foreach line [split [read $channel] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            close $channel
+            error "$path:$number: malformed check '$line'"
+        }
+        lappend rows [list $number $line $fields]
+    }
+    close $channel
+    if {[llength $rows] == 0} {
+        error "$path: no check"
+    }
+    return $rows
+}

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed three times by reading, before the circuits were drawn: a review of the
+first plan, a second review of the same plan, and a review of the plan as changed by the
+registered inputs, the held search line, the PREN rule and the read latch (the changes are in
+``doc/notes.md``). No reviewer simulated. Each finding is listed with the run that covers it.
+A run named here is a ``signoff sim signoff/shel.toml BENCH --corner CORNER`` run of the
+schematic with estimated wire loads, or the ``signoff run`` of CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - 1
+     - Delay chains stretch 1.9 to 2.2 times at ss, so SAE and the write word line overrun
+       the cycle and the compare window shrinks.
+     - fatal
+     - Every edge is timed from CLK rise, the word line ends on the next rise after a
+       guard, and each edge has a bound at tt, ss and ff.
+     - Timing bench at all five corners (rows ``edge_*``): every edge is timed from CLK rise and no cycle overruns; SAE plus the sense settle lands by 7.95 ns at ss against 9.5. Missed bounds are listed in ``signoff/pending`` (guard, compare and RL at tt, compare length 2.365 ns and write-back 2.95 ns at ss, WREN fall at ff). The array bench at ss, with write then search and refresh then search of the same word, runs in the ``function`` row.
+   * - 2
+     - A read after a write starts from VDD, because the nMOS precharge can only pull up.
+     - fatal
+     - Write drivers pull up through nMOS, so no line starts a read above the precharge
+       level.
+     - Read bench: word 0 is written with the write-back pulse, word 1 is written, and word 0 is read in the next cycle, t_read 1.74 ns at tt and 1.05 to 2.88 ns at ff, sf and fs. Array bench (``routing.case`` line 44): word 12 read in the cycle after a write of word 11, correct at tt, ff and fs.
+   * - 3
+     - RDLAT at CLK fall misses the read at ss, so refresh writes back the wrong value.
+     - fatal
+     - RDLAT follows RL by a chain sized for the read plus 0.8 ns at ss, and the
+       write-back word line follows RDLAT.
+     - RDLAT follows RL through the timing block's capture branch (RDLAT - RL 2.77 ns at tt, 4.69 ns at ss, row ``edge_rdlat_rl``), and the write-back word line follows RDLAT (row ``edge_writeback_rl``). The read at ss still takes 17.09 ns, so the ss refresh fails: open, in ``signoff/pending``.
+   * - 4
+     - X-cell cross-conduction was under-budgeted at 5 pJ.
+     - serious
+     - X-cell energy is VDD x N_X x I_X x t_hold with t_hold at most 4.0 ns at tt.
+     - Energy bench on ``tests/cases/onemiss.case`` (85 X cells): 20.7 pJ per search at tt against 25 pJ, with an X-cell current of 4.4 uA (row ``search_energy``). The runs with no X and with half X for the datasheet are not made yet.
+   * - 5
+     - VREF at 0.4 VDD leaves the latch input pair near threshold at ss.
+     - serious
+     - VREF at 0.5 VDD, nMOS input pair, settle budget 0.45 ns at ss.
+     - Match-line bench with 20 samples at every corner (rows ``ml_fall``, ``sense_settle``, ``ml_match_margin``): met at tt, ff, sf and fs; at ss -40 C the matched word misreads with the fs compare window that the bench takes at 1.62 V, open in ``signoff/pending``.
+   * - 6
+     - Retention judged only at 1.98 V, where the stored high has most room.
+     - serious
+     - The retention rows run at ff 1.98 V and fs 1.62 V.
+     - Retention bench with 20 samples at ff 85 C 1.98 V and fs 85 C 1.62 V (rows ``retention`` and ``retention_stretch``): no wrong XOR level or match bit after 2 us or 5 us at either corner; the lowest stored high is 659 mV at fs.
+   * - 7
+     - The retention leakage budget was 500 times too strict.
+     - serious
+     - 100 pA per fF on the stored low, and the write settles in the shortest write-back
+       pulse.
+     - The retention bench prints the highest stored low and the lowest stored high after 2 us (ff: -60 mV and 908 mV). The read bench writes through the real write-back pulse and prints the stored high just after it (0.745 V at ss, 1.0 V at tt).
+   * - 8
+     - 64 masked searches per hold time made the retention bench too slow for CI.
+     - serious
+     - Two searches per hold time, all-0 and all-1 keys, every XOR read at the sense.
+     - One retention sample with ``signoff sim`` at ff took 82 s. The whole CI time is recorded in the README.
+   * - 9
+     - Minimum-width storage devices leave Tc off at ss.
+     - fatal
+     - Storage, access and precharge nMOS are long, for a threshold near 0.6 V at ss -40 C.
+     - Storage, access and clamp nMOS are long nfet_01v8 (Tw 0.5/0.5, Tc 1/1). The match-line bench prints the matched XOR level at the evaluate edge (``v_xor_match_mv``): 33 to 76 mV at sf 85 C over 20 samples; at ss -40 C the bench gives no value (see finding 5).
+   * - 10
+     - Column inverters conduct with their input at VDD - Vtn.
+     - minor
+     - No static current at the precharge level.
+     - The column sense is a gated NAND with no path at rest. The energy bench prints the column-sense supply current between reads (``i_colsense_ua``, 16 columns from one probed column): 0.0015 uA at tt.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - S1
+     - A word holds 0 and the other 15 words hold X in its column. During its read the X
+       cells join BL to BLB once BL falls a threshold below their stored high, so BLB trips
+       before a late RDLAT, Q reads X and a refresh writes X back.
+     - fatal
+     - PREN stays high in every word during reads, and each falling line is clamped during
+       the read phase above the level at which an X cell turns on.
+     - Read bench with X in the other 15 words of the column and RL held 18 ns (own row ``read_x_neighbours``): the opposite line stays 29 mV (fs) to 294 mV (sf) above the inverter trip at every corner. The planted fault ``clamp_enable`` removes the clamp from plain reads and drives the figure to -665 mV at tt.
+   * - S2
+     - The high search line floats during compare, so 15 X cells discharge it and a
+       mismatching word matches.
+     - fatal
+     - The bit-line driver holds the high line on its nMOS pull-up until release, sized for
+       15 X cells, and the match-line bench stores X in the 15 other words of the mismatch
+       column.
+     - Match-line bench with X in all 15 other words of the mismatch column (row ``ml_fall``): the mismatching word falls in 0.18 to 0.39 ns at tt, ff, sf and fs.
+   * - S3
+     - Macro inputs have no arrival time, so a late select opens the word selected in the
+       previous cycle.
+     - fatal
+     - Every request pin is registered on CLK rise inside the macro, with a setup and hold
+       time at each corner.
+     - Timing bench (own rows ``edge_pin_setup``, ``edge_pin_hold``, ``edge_sel_margin``): the request registers capture with the 0.5 ns setup and 0.3 ns hold at every corner, and WLEN and WREN fall 0.010 ns (ff) to 0.081 ns (ss) before a select register changes.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - C1
+     - At ff the opposite line of a stored 0 beside 15 X words trips about 0.6 ns after RL,
+       leaving a window of about 50 ps for RDLAT.
+     - fatal
+     - As S1, the read clamp keeps the X cells off, so RDLAT needs only its earliest bound.
+     - As S1.
+   * - C2
+     - A long Tc couples its floating gate to its falling source, so most of its overdrive
+       is lost at ss -40 C, the matched XOR falls too slowly and the read takes far over
+       3 ns.
+     - fatal
+     - A 16 fF MIM capacitor on each storage node, about twice Tc's gate, leaves an 80 mV dip of the stored high when a line falls.
+     - Match-line bench at ss (finding 5) and read bench at ss (17.09 ns): both still fail at ss -40 C 1.62 V, open in ``signoff/pending``.
+   * - C3
+     - During a write the driven high line feeds every X cell of the column, so an nMOS
+       pull-up sags and the stored high drops.
+     - serious
+     - The write pull-up is sized for 15 X cells, and the read and retention benches write
+       beside 15 X words.
+     - The write pull-up is a 6/0.15 nfet_01v8_lvt. The read bench writes the weakest high beside 15 X words: 0.745 V at ss, 0.79 V at fs, 1.0 V at tt just after the word line falls.
+   * - C4
+     - A precharge that waits for the registered SRCH is 0.3 ns long at ff, below its 0.5 ns
+       bound, and a longer one misses the ss bound on compare start.
+     - minor
+     - PRENG and PRECHN fall one gate after CLK rise in every cycle, without waiting for the request.
+     - Timing bench (own row ``edge_precharge``): the search precharge is 0.60 ns at ff and 1.43 ns at ss; compare starts at 1.70 ns at ss.
+   * - C5
+     - The registered select and data change 50 to 100 ps after the previous write's word
+       line and drivers turn off. Shown as a margin to watch, not as a failure.
+     - note
+     - WLEN, RLEN and WREN fall from CLK by the shortest path, and the timing bench prints
+       the margin.
+     - Timing bench (own row ``edge_sel_margin``): 0.010 ns at ff, 0.028 ns at tt, positive but thin.

@@ -76,7 +76,7 @@ kit's binned models. Under the continuous models used for sign-off the chain str
 | block | failure | cause | fix |
 |---|---|---|---|
 | shel_pair | a falling line pulled a stored high down by about 130 mV through Tc (2/1) | the floating storage gate follows Tc's channel | Tc kept at 1/1 with a 16 fF MIM capacitor (about twice its gate) on each storage node, 80 mV left |
-| shel_pair | the matched word reads as a miss at ss -40 C and fs 85 C, 1.62 V, with the compare window of the tt edge times | the stored high written through the nfet_01v8 access device is only 0.80 to 0.85 V, so the matching XOR falls too slowly | open; the same deck passes with the 2.4 ns compare window of the ss bound (scratch run), so the mlsense bench must take corner edges or the cell needs more Tc current |
+| shel_pair | the matched word reads as a miss at ss -40 C, 1.62 V | the stored high written through the nfet_01v8 access device is only 0.80 to 0.85 V, so the matching XOR falls too slowly for the 1.8 ns fs window the bench takes at 1.62 V | open; the same deck passed with the 2.4 ns window of the timing block at ss (scratch run) |
 | shel_pair | read at ss -40 C takes 17.1 ns (read bench) | stored high 0.745 V after a 3.5 ns write-back through Tw 0.5/0.5 leaves Tc near threshold | open, the cell needs about five times the read current at ss |
 | shel_vref | the first divider drew 86 uA at tt | sheet resistance of res_high_po_0p35 misread | L = 60 um, about 15 uA |
 | mlsense bench | the trip search always returned the top of its range | the bisection moved the wrong bound | MATCH high moves the upper bound down; a trip at a range end is an error |
@@ -87,5 +87,8 @@ kit's binned models. Under the continuous models used for sign-off the chain str
 | shel_timing | REF, WREN and WLEN came up at the start of a refresh cycle | a 0.15 ns reset pulse did not clear the write-back and restore latches | those latches are reset by the 0.4 ns precharge window |
 | shel_timing | enable edges of 0.5 to 1 ns | three-high pull-up gates driving 16 loads | WREN from nor2_4 |
 | shel_timing | pulses narrowed about 0.065 ns a stage | clkdlybuf4s50 rises slower than it falls | an inverter after each long delay cell |
+| shel_timing | the whole macro at tt read X trits of 8 words as 0, 1 or empty (array run, 42 of 800 checks wrong) | an X trit reads about 0.3 ns after a 0 or 1, because its Trx sinks both lines, so its slower line reached the trip only 0.15 ns before RDLAT fell, and BLPRE rose 0.09 ns after RDLAT at the timing block while the column latches were still open | one more clkdlybuf4s50 in the capture branch (RDLAT 2.83 ns after RL at tt), and BLPRE held off 0.3 ns longer after a read by an or2 of the read window and its delayed copy |
+| mlsense and retention benches | the matched word read as a miss at fs 85 C 1.62 V (mlsense no value, retention 4 errors at 2 us and 5 us with every XOR correct) | the benches used the tt compare window (1.1 ns), while the timing block gives 1.8 ns at fs | both benches take the compare window of the timing block at their supply (1.8 ns at 1.62 V, 1.38 ns at 1.8 V, 1.1 ns at 1.98 V); fs then passes, ss still misreads with the fs window |
+| CI | the whole-macro runs at tt, ss and sf and the energy run were killed by the kernel in the first whole sign-off run | each macro run holds about 5.3 GB (about 650 kB a kit device in ngspice), and eight parallel runs exhausted 24 GB | `signoff run -j 4` in CI, and the energy bench probes one column sense instead of 16 |
 | benches | a 16-row netlist took minutes to start, and the macro ran at 7 minutes for 60 ns | ngspice's expansion of the kit's device subcircuits grows faster than the device count, and the default sparse solver dominated | `skywaterpdk` at start-up and the KLU solver, about three times faster |
 | retention bench | a 16-row retention run took over 9 minutes | device count | three rows (all 0, all 1, all X), the stored high beside 15 X words is left to the read bench |

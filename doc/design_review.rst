@@ -26,7 +26,7 @@ First review
      - fatal
      - Every edge is timed from CLK rise, the word line ends on the next rise after a
        guard, and each edge has a bound at tt, ss and ff.
-     - Timing bench at all five corners (rows ``edge_*``): every edge is timed from CLK rise and no cycle overruns; SAE plus the sense settle lands by 7.95 ns at ss against 9.5. Missed bounds are listed in ``signoff/pending`` (guard, compare and RL at tt, compare length 2.365 ns and write-back 2.95 ns at ss, WREN fall at ff). The array bench at ss, with write then search and refresh then search of the same word, runs in the ``function`` row.
+     - Timing bench at all five corners (rows ``edge_*``): every edge is timed from CLK rise and no cycle overruns; SAE plus the sense settle lands by 7.95 ns at ss against 9.5. Missed bounds are listed in ``signoff/pending`` (guard, compare and RL at tt, compare length 2.365 ns and write-back 2.95 ns at ss, WREN fall at ff). The array bench at ss (row ``function``) searches correctly, but every read returns an empty trit because the read takes 17 ns there, so the refresh of word 5 writes it back empty and the search after it misses: open, in ``signoff/pending``.
    * - 2
      - A read after a write starts from VDD, because the nMOS precharge can only pull up.
      - fatal
@@ -43,12 +43,12 @@ First review
      - X-cell cross-conduction was under-budgeted at 5 pJ.
      - serious
      - X-cell energy is VDD x N_X x I_X x t_hold with t_hold at most 4.0 ns at tt.
-     - Energy bench on ``tests/cases/onemiss.case`` (85 X cells): 20.7 pJ per search at tt against 25 pJ, with an X-cell current of 4.4 uA (row ``search_energy``). The runs with no X and with half X for the datasheet are not made yet.
+     - Energy bench on ``tests/cases/onemiss.case`` (85 X cells): 20.95 pJ per search at tt against 25 pJ, with an X-cell current of 4.4 uA (row ``search_energy``). The runs with no X and with half X for the datasheet are not made yet.
    * - 5
      - VREF at 0.4 VDD leaves the latch input pair near threshold at ss.
      - serious
      - VREF at 0.5 VDD, nMOS input pair, settle budget 0.45 ns at ss.
-     - Match-line bench with 20 samples at every corner (rows ``ml_fall``, ``sense_settle``, ``ml_match_margin``): met at tt, ff, sf and fs; at ss -40 C the matched word misreads with the fs compare window that the bench takes at 1.62 V, open in ``signoff/pending``.
+     - Match-line bench with 20 samples at every corner (rows ``ml_fall``, ``sense_settle``, ``ml_match_margin``): ``ml_match_margin`` is met at every corner at 85 C, ss included, and the fall and settle rows are met at tt, ff, sf and fs. At ss -40 C the matched word misreads with the fs compare window that the bench takes at 1.62 V, open in ``signoff/pending``. The sense settles 0.3 to 0.37 ns after SAE at ss 85 C.
    * - 6
      - Retention judged only at 1.98 V, where the stored high has most room.
      - serious
@@ -69,7 +69,7 @@ First review
      - Minimum-width storage devices leave Tc off at ss.
      - fatal
      - Storage, access and precharge nMOS are long, for a threshold near 0.6 V at ss -40 C.
-     - Storage, access and clamp nMOS are long nfet_01v8 (Tw 0.5/0.5, Tc 1/1). The match-line bench prints the matched XOR level at the evaluate edge (``v_xor_match_mv``): 33 to 76 mV at sf 85 C over 20 samples; at ss -40 C the bench gives no value (see finding 5).
+     - Storage, access and clamp nMOS are long nfet_01v8 (Tw 0.5/0.5, Tc 1/1). The match-line bench prints the matched XOR level at the evaluate edge (``v_xor_match_mv``): 33 to 76 mV at sf 85 C over 20 samples. At ss -40 C the measurement stops at the matched word's wrong decision before it prints; the same 20 CI runs' waveforms give 727 to 1173 mV at the evaluate edge, so the matching XOR is still far from low there (see finding 5).
    * - 10
      - Column inverters conduct with their input at VDD - Vtn.
      - minor

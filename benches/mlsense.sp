@@ -6,9 +6,7 @@ shel mlsense: single-mismatch and matched match lines against the trip of their 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* compare window of the timing block at the supply (1.62 V: fs, the shortest of ss, sf and
-* fs; 1.80 V: tt; 1.98 V: ff), less the 1.1 ns of the edges below
-.param late = {vdd < 1.7 ? 0.7n : vdd < 1.9 ? 0.28n : 0}
+.include $ROOT/benches/windows.sp
 
 * global enables
 vblpre BLPRE_n VSS pwl(0 {0} 2.2n {0} 2.3n {vdd} 22.5n {vdd} 22.6n {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})

@@ -7,8 +7,7 @@ vss VSS 0 0
 
 * write-back pulse length at the corner, the shortest at low supply
 .param wbpulse = {vdd < 1.7 ? 3.5n : 7n}
-* RL rise to RDLAT fall of the timing block: fs at low supply, tt, ff
-.param rdwindow = {vdd < 1.7 ? 3.05n : vdd < 1.9 ? 2.46n : 1.82n}
+.include $ROOT/benches/windows.sp
 
 * global enables
 vBLPRE_n BLPRE_n 0 PWL(0 0 0.3n 0 0.4n {vdd} 30.5n {vdd} 30.6n 0 31n 0 31.1n {vdd} 49.1n {vdd} 49.2n 0 50.2n 0 50.3n {vdd} 60.5n {vdd} 60.6n 0 61n 0 61.1n {vdd} {61.2n+rdwindow} {vdd} {61.3n+rdwindow} 0)

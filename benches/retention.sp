@@ -2,6 +2,7 @@ shel retention: words of 0, 1 and X held without refresh, then searched with all
 
 .include $ROOT/spice/shel_wires.sp
 .include $ROOT/spice/shel_row.sp
+.include $ROOT/benches/windows.sp
 .include $ROOT/build/stim/retention.sp
 
 vdd VDD 0 {vdd}

@@ -73,6 +73,10 @@ kit's binned models. Under the continuous models used for sign-off the chain str
 
 ## Design failures
 
+Every figure here is from the schematic with estimated wire loads: from the bench named in the
+row run by `signoff sim` at the corner it names, or, where the row says so, from a scratch
+ngspice run of one block. None comes from the model or an extracted layout.
+
 | block | failure | cause | fix |
 |---|---|---|---|
 | shel_pair | a falling line pulled a stored high down by about 130 mV through Tc (2/1) | the floating storage gate follows Tc's channel | Tc kept at 1/1 with a 16 fF MIM capacitor (about twice its gate) on each storage node, 80 mV left |
@@ -92,3 +96,13 @@ kit's binned models. Under the continuous models used for sign-off the chain str
 | CI | the whole-macro runs at tt, ss and sf and the energy run were killed by the kernel in the first whole sign-off run | each macro run holds about 5.3 GB (about 650 kB a kit device in ngspice), and eight parallel runs exhausted 24 GB | `signoff run -j 4` in CI, and the energy bench probes one column sense instead of 16 |
 | benches | a 16-row netlist took minutes to start, and the macro ran at 7 minutes for 60 ns | ngspice's expansion of the kit's device subcircuits grows faster than the device count, and the default sparse solver dominated | `skywaterpdk` at start-up and the KLU solver, about three times faster |
 | retention bench | a 16-row retention run took over 9 minutes | device count | three rows (all 0, all 1, all X), the stored high beside 15 X words is left to the read bench |
+
+## Missed limits and attempts
+
+| row | best figure (CI run, schematic) | attempts so far |
+|---|---|---|
+| read_time at ss -40 C | 17.09 ns against 3.0 ns | 1: a 2/1 Tc, which lowered the stored high by 130 mV through gate coupling and was reverted |
+| ml_fall, sense_settle at ss -40 C | no value, matched word misreads | 1: the compare window of the timing block at 1.62 V (fs, 1.8 ns) in place of the tt window; a scratch run with the ss window (2.4 ns) passed |
+| function at ss and fs | 367 and 9 wrong checks | 0 beyond the read and clamp work above |
+
+Fewer than three attempts are recorded for each, so none of these is claimed out of reach.

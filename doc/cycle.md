@@ -2,65 +2,79 @@
 
 The macro registers its requests on CLK rise and runs each one in the cycle that this edge
 starts. The timing block decodes the registered request into global enables, which the
-word-line drivers, bit-line drivers, column sense and match-line sense blocks buffer or gate
-locally.
+word-line drivers, bit-line drivers, column senses and match-line senses buffer or gate
+locally. Every edge is timed from CLK rise, so the duty cycle of CLK does not matter.
+
+Every write goes through the column sense. The bit-line drivers first drive the lines from
+the data registers as in a compare, the column sense latches the driven lines as if they
+had been read, and the write-back phase writes the latched trit into the selected word. A
+refresh is the same cycle with the lines read from the word instead of driven. The written
+high comes from a pMOS to full VDD, and every read and refresh cycle starts by discharging
+all lines, so that no read starts above the nMOS precharge level.
 
 ## Signals
 
 | signal | from | to | active | function |
 |---|---|---|---|---|
-| CLKI | clock buffer | input registers, timing | rising | starts the cycle |
-| SRCHR, WRR, RDR | input registers | timing | high | registered request; WRR and RDR together are a refresh |
+| CLKR | timing | input registers | rising | register clock, CLK delayed so that WLEN and WBEN fall before SEL and D change |
 | SELR[15:0] | input registers | wldrv | high | registered one-hot word select |
-| D1R[15:0], D0R[15:0] | input registers | bldrv | high | registered trit code of each column |
-| BLPRE | timing | bldrv | high | both lines pulled up through nMOS to VDD - Vtn |
-| SRCHEN | timing | bldrv | high | compare: the line whose code bit is 1 is pulled low, the other line stays on its nMOS pull-up |
-| WREN | timing | bldrv | high | write drive, from D1R and D0R, or from WB1 and WB0 when REF is high |
-| REF | timing | bldrv | high | refresh cycle, write-back source selected |
-| RDLAT | timing | colsense, bldrv | high | column latch transparent and bit-line clamp on, the falling edge captures |
-| PRENG | timing | wldrv | low | XOR precharge, from CLK in every cycle |
+| D1R, D1RN, D0R, D0RN [15:0] | input registers | bldrv | high | registered trit code of each column and its complement |
+| DIS | timing | bldrv, colsense | high | read and refresh only: every line and every column reference discharged to 0 V |
+| BLPRE | timing | bldrv, colsense | high | lines and column references pulled up through nMOS to VDD - Vtn |
+| DRV | timing | bldrv | high | compare, and the drive phase of a write: the line whose code bit is 1 is pulled low, the other stays on its nMOS pull-up |
+| WBEN, WBENN | timing | bldrv | high, low | write-back: each line driven to the latched trit, high through pMOS to VDD, low through nMOS |
+| RDLAT | timing | colsense | high | column sense clock: low resets the latches, the rising edge decides, and high holds Q and the write-back data until the next read or write |
+| PRE | timing | wldrv | high | XOR precharge requested |
 | EVALG | timing | wldrv | high | evaluate |
-| WLEN, RLEN | timing | wldrv | high | write and read word lines of the selected word |
-| PRECHN | timing | mlsense | low | match-line precharge, from CLK in every cycle |
-| SAE | timing | mlsense | high | sense |
-| WL, RL, PREN, EVAL | wldrv | row | as above | per word; PREN and EVAL do not depend on SEL |
-| WB1, WB0 | colsense | bldrv | high | latched read data for write-back, equal to Q1 and Q0 |
+| WLEN, RLEN | timing | wldrv | high | write-back and read word lines of the selected word |
+| PRECHN | timing | mlsense | low | match-line precharge |
+| SAE | timing | mlsense | high | match-line sense clock: low resets the latches, the rising edge decides, and high holds MATCH until the next search |
+| WL, RL, EVAL | wldrv | row | high | per word; WL and RL follow SELR, EVAL does not |
+| PREN | wldrv | row | low | per word XOR precharge: on while PRE is high and the word's RL is low |
+| WB1N, WB0N | colsense | bldrv | high | complement of the latched trit code, for write-back |
 
 Bit-line levels by cycle, for a column with code (D1, D0):
 
 | cycle | BL | BLB |
 |---|---|---|
-| idle, precharge | VDD - Vtn | VDD - Vtn |
+| idle | VDD - Vtn | VDD - Vtn |
 | search, compare | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
-| read | falls to the clamp if the selected word's Sb1 is high | falls to the clamp if Sb0 is high |
-| write | high (VDD - Vtn) if D1, else low | high if D0, else low |
-| refresh write-back | high if WB1, else low | high if WB0, else low |
+| read | discharged, precharged, then falls if the selected word's Sb1 is high | the same for Sb0 |
+| write, drive phase | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
+| write and refresh, write-back | VDD if Q1, else 0 V | VDD if Q0, else 0 V |
 
-## Edge table
+The column sense reads a line as fallen (Q = 1) when it is below its column reference, which
+is precharged with the lines by an equal device into an equal capacitance per unit width and
+then coupled down by about 0.07 VDD when BLPRE falls. In a write the line driven low therefore
+latches as 1, and the write-back drives that line high, which stores Sb = D.
 
-Times are in ns from CLK rise, measured by the timing bench on the schematic with the block's
-real loads at the tt, ss and ff corners of `signoff run`. The plan's bound at each corner is
-held by the `edge_*` rows of `signoff/shel.toml`.
+## Cycle
 
-| cycle | edge | tt | ss | ff |
+Times are from CLK rise. The bounds are held by the `edge_*` rows of `signoff/shel.toml`;
+tt is the aim, ss and ff are bounds. sf and fs take the ss bound of a latest time and the ff
+bound of an earliest one.
+
+| cycle | edge | tt | ss bound | ff bound |
 |---|---|---|---|---|
-| every | WLEN low (previous write or refresh) | 0.13 | 0.18 | 0.11 |
-| every | WREN low (previous write or refresh) | 0.21 | 0.31 | 0.18 |
-| every | PRECHN low, match-line precharge | 0.10 | 0.14 | 0.08 |
-| every | PRENG low, XOR precharge | 0.12 | 0.17 | 0.10 |
-| every | line drive starts (BLPRE, or WREN in a write) | 0.85 at the latest | 1.44 | 0.65 |
-| search | compare: BLPRE low, PRENG high, SRCHEN high | 1.02 | 1.70 | 0.79 |
-| search | evaluate edge: EVALG high, PRECHN high | 2.44 | 4.11 | 1.90 |
-| search | SAE high | 4.43 | 7.40 | 3.41 |
-| search | MATCH settled (SAE + 0.45 ns) | 4.88 | 7.85 | 3.86 |
-| search | release: SRCHEN, EVALG, SAE low, BLPRE high | 5.05 | 8.42 | 3.86 |
-| read, refresh | RLEN and RDLAT high | 1.11 | 1.88 | 0.84 |
-| read, refresh | RLEN low | 3.78 | 6.48 | 2.88 |
-| read, refresh | RDLAT low, column latches capture | 3.89 | 6.62 | 2.98 |
-| read | BLPRE high, after the column latches close | about 4.3 | | |
-| write | WLEN high, until the next CLK rise | 1.33 | 2.31 | 0.97 |
-| refresh | WREN and REF high, write-back WLEN high until the next CLK rise | 4.16 | 7.22 | 3.14 |
+| every | WLEN and WBEN low, previous write-back ends | 0.2 | 0.5 | 0.15 |
+| every | SELR and D change | at least 0.1 after WLEN and WBEN low | same | same |
+| read, write, refresh | RDLAT low, column latches reset | at least 0.1 after WLEN and WBEN low | | |
+| read, refresh | DIS, from WLEN low to the guard; PRE low | | | |
+| every | line drive starts (BLPRE, or DRV in a write), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
+| search | compare: BLPRE low, PRE low, DRV high | 0.9 | 2.0 | precharge at least 0.5 ns long |
+| search | evaluate edge: PRECHN high, then EVALG high | 2.0 | compare at least 2.4 ns | compare at least 0.7 ns |
+| search | release: EVALG low, then DRV low and BLPRE high | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
+| search | SAE low at the evaluate edge, SAE high | evaluate + 1.9 | MATCH settled by 9.5 | at least ML fall + 0.3 after evaluate |
+| read, refresh | PRE high after the lines are precharged, before RL | | | |
+| read, refresh | RL high, lines released (BLPRE low) | 1.0 | 2.2 | |
+| write | RL high and DRV high from the guard | | | |
+| read, write, refresh | RDLAT high, column latches decide | at least RL + 1.9 | at least RL + 3.8 | at least RL + read + 0.3 |
+| read | RL low, then BLPRE high | after RDLAT | | |
+| write, refresh | RL low, DRV low, PRE low | after RDLAT | | |
+| write, refresh | WLEN and WBEN high, write-back until the next CLK rise | RL low + 0.2 | at least 3.5 ns long | |
 
-An X trit reads about 0.3 ns after a 0 or 1, because one Trx sinks both lines, and the RDLAT
-delay is set for it. The write-back word line of a refresh is therefore 2.95 ns long at ss,
-against the 3.5 ns the plan asks for, which is an open item.
+The X cells conduct from the held line to the low line from compare start to release, so
+release comes as early as the single-mismatch match line allows, and the sense clock then
+reads an isolated match line. The written level is set with RL high until just before the
+write-back, so the selected word's XOR node is already low when the word line opens, and a
+later read does not lose the coupling of a falling XOR node through Tc.

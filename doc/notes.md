@@ -2,16 +2,83 @@
 
 ## Changes from the plan
 
+### Macro periphery at transistor level
+The bit-line drivers, column senses, word-line drivers, input registers and timing block are
+drawn from single devices, sized for their loads, instead of kit standard cells. A whole-macro
+run then holds about 0.8 MB a device for under 4,000 devices. The budget by block:
+
+| block | count | devices each | devices |
+|---|---|---|---|
+| shel_pair | 128 | 15 | 1,920 |
+| shel_mlsense | 16 | 14 | 224 |
+| shel_wldrv | 16 | 18 | 288 |
+| shel_bldrv | 16 | 20 | 320 |
+| shel_colsense, with its column reference | 16 | 30 | 480 |
+| shel_dff (SEL, D) | 48 | 10 to 12 | 544 |
+| shel_timing, with its request registers | 1 | about 150 | 150 |
+| total | | | about 3,930 |
+
+### Written high and the write path
+A stored high written through the nMOS access device from a line at the nMOS precharge level
+sits at about 0.75 V at ss -40 C 1.62 V, and Tc then reads at under 1 uA. Three changes raise
+the level that a read sees. The write-back drives a high line to full VDD through a pMOS, so
+the access device is not starved of drain voltage. The access device is wide and short
+(2/0.15 um), which adds about 40 mV in the 3.5 ns write-back pulse against 0.5/0.5 um. RL is
+high in the write and refresh cycles until just before the write-back, so the selected word's
+XOR node is already low when the stored level is set, and a read loses nothing to the
+coupling of a falling XOR node through Tc (about 35 mV). A scratch run of one cell on a 40 fF
+line at ss -40 C 1.62 V, through a 3.5 ns pulse, gave 0.826 V after the word line falls,
+against 0.745 V for the first circuit.
+
+Every write goes through the column sense. The drivers pull the line of each code bit 1 low
+as in a compare, the column sense latches the lines as a read would, and the write-back
+drives the latched code back. One write-back path then serves writes and refreshes, and Q
+shows the word just written. Each read and refresh cycle begins by discharging every line
+(DIS), then precharges them, so that a line written to VDD in the previous cycle does not
+start a read above the precharge level.
+
+### Cell sizes
+Tw is 2/0.15 um and Tc 1/0.5 um. Tc draws about 4.5 uA at the level above at ss -40 C with
+its drain at the precharge level, and an X cell draws about 20 uA at tt (two Tc in series,
+gates at the 1.08 V written there). The X-cell budget of 40 uA ns at tt then allows a hold
+of about 2 ns from compare start to release. Leakage of the 2/0.15 um access device at
+ff 85 C is about 110 pA, against the 1.6 nA that a 16 fF node may lose in 2 us.
+
+### Column sense
+Each line has a clocked latch (an nMOS-input latch of the StrongARM kind, lvt input pair)
+against a column reference instead of an inverter. The reference is a replica line with the
+same nMOS pull-up and discharge devices, into a capacitance per unit width equal to the bit
+line's, so that it tracks the precharge level and its slow subthreshold tail at every corner.
+A MIM capacitor from BLPRE couples it down by about 0.07 VDD (113 mV at 1.62 V) when the
+precharge ends. A line must then fall by that step plus the latch offset, about 150 mV,
+instead of the 250 mV to the first inverter's trip. The column latch decides on the rising
+edge of RDLAT and holds its outputs while RDLAT is high, which lasts until the next read or
+write resets it, so no output latch is needed. `read_time` is measured to the reference less
+the latch offset at the mean plus three standard deviations of 20 mismatch samples of the
+latch alone, which an own row holds.
+
+### Read clamp
+In a read the unselected words keep their XOR precharge on, and only the selected word's
+PREN follows its RL off. An unselected cell with a stored high then feeds its falling line
+from VDD through Tpre and Tc once the line is a threshold below the stored high, which holds
+the line above the level at which X cells could join BL to BLB, and its XOR node, held at
+VDD, can never pass charge from the opposite line. The clamp of the first circuit in the
+bit-line driver goes. The XOR precharge is off in every phase that drives a line low (DIS,
+compare, the drive phase of a write, write-back), so that no current runs from Tpre through
+Tc into a low line.
+
+### Match-line sense
+The output latch goes. SAE falls at the evaluate edge, which resets the latch, rises at the
+sense time and stays high until the next search's evaluate edge, and MATCH is the latch's
+buffered output. MATCH then follows the latch in either direction whenever SAE reaches the
+rail, and it is valid from the sense until the next search's evaluate edge.
+
 ### Registered macro inputs
-SRCH, WR, RD, SEL[15:0], D1[15:0] and D0[15:0] are captured at CLK rise by kit flip-flops
-(sky130_fd_sc_hd__dfxtp_1) in a new leaf block, `shel_inreg`, which also buffers CLK for the
-timing block. A cycle therefore executes the request that the logic launched on the previous
-CLK rise, and every internal edge of the edge table sees inputs that settled one flip-flop
-delay after CLK. Without the registers, SEL and D launched by the logic on the same edge
-arrive after the guard at the slow corner, so a write can open the word selected in the
-previous cycle and a late search bit can discharge a matching XOR node that precharge can no
-longer restore. The macro pins get a setup and hold time to CLK rise at each corner, and the
-logic's flow uses the same figures as input and output delays.
+SRCH, WR, RD, SEL[15:0], D1[15:0] and D0[15:0] are captured by lean master-slave registers
+(`shel_dff`) on CLKR, a copy of CLK delayed by about 0.15 ns, so that WLEN and WBEN, which
+fall from CLK by the shortest path, are low at least 0.1 ns before SEL and D change. The pins
+keep their setup time of 0.5 ns and hold time of 0.3 ns to CLK rise at every corner. A cycle
+executes the request that the logic launched on the previous CLK rise.
 
 | pin | direction | timing |
 |---|---|---|
@@ -19,57 +86,23 @@ logic's flow uses the same figures as input and output delays.
 | SRCH, WR, RD | in | setup 0.5 ns, hold 0.3 ns to CLK rise; RD and WR together request a refresh |
 | SEL[15:0] | in | one-hot word select, same setup and hold |
 | D1[15:0], D0[15:0] | in | trit code, same setup and hold |
-| MATCH[15:0] | out | valid from 9.5 ns after the CLK rise that starts the search, held until the next search's sense |
-| Q1[15:0], Q0[15:0] | out | valid from 9.5 ns after the CLK rise that starts the read, held until the next read |
-
-Latency is therefore two CLK rises from the logic's register to its capture of MATCH or Q.
+| MATCH[15:0] | out | valid from 9.5 ns after the CLK rise that starts the search until the next search's evaluate edge |
+| Q1[15:0], Q0[15:0] | out | valid from 9.5 ns after the CLK rise that starts a read or write until the next read or write resets the column latches |
 
 ### High search line held during compare
 The bit-line driver keeps the nMOS pull-up of the line that must stay high turned on from the
-end of precharge until the lines are released. Only the line that the key pulls low is
+end of precharge until the lines are released, and only the line that the key pulls low is
 released from its pull-up. An X cell conducts from the high line to the low line for as long
-as both are held, and a floating high line would be pulled down by the X cells of the column,
-so a mismatching cell's XOR node would follow it down and its word would match. The pull-up
-is sized to hold the line above the mismatching XOR node's threshold with X stored in all
-15 other words of the column, at every corner, and the mlsense bench stores exactly that.
+as both are held, and a floating high line would be pulled down by the X cells of the
+column, so a mismatching cell's XOR node would follow it down and its word would match. The
+pull-up holds the line above the mismatching XOR node's threshold with X stored in all 15
+other words of the column, at every corner, and the mlsense bench stores exactly that.
 
-### XOR and match-line precharge from CLK, PREN high during reads
-PRENG and PRECHN go low straight from CLK in every cycle, one gate after CLK rise, instead of
-waiting for the registered SRCH. A precharge that waited for the request started about
-0.45 ns after CLK at tt and lasted only 0.3 ns at ff. In a search PRENG ends at the compare
-edge and PRECHN at the evaluate edge. In a read or refresh PRENG is back high before RL rises
-(0.14 ns before at tt), so the XOR nodes of unselected words float while the lines fall and
-their Tpre devices cannot hold a falling bit line near the sense trip.
-
-### Read clamp
-The column sense latch is transparent while RDLAT is high and captures on its falling edge.
-X cells in unselected words join BL to BLB once the falling line drops a threshold below
-their stored high, so without help the opposite line of a stored 0 or 1 reaches its trip
-about 2.3 read times after RL, which leaves no window for RDLAT at ff. While RDLAT is high,
-each bit-line driver therefore clamps both lines through a switched nfet_01v8_lvt and a
-diode-connected nfet_01v8 from VDD, just above the level at which an X cell turns on. The
-column inverter's trip sits above the clamp at every corner, so RDLAT needs only its earliest
-bound. The clamp is off in compare and write, because a matching search needs its low line
-near 0 V. RDLAT is an added input of `shel_bldrv`. The read bench prints both lines at the
-RDLAT edge.
-
-### Refresh
-A refresh is a cycle with both RD and WR registered high (REF). RL falls before the
-write-back WL rises, so Trx does not fight the write drivers.
-
-### Storage and access device length
-In this kit the nfet_01v8 threshold falls as the channel grows longer, so the storage (Tc),
-access (Tw) and line pull-up devices reach the threshold that the slow corner needs through
-length rather than width. A DC sweep of one device (threshold at 100 nA x W/L and 50 mV drain)
-gave 0.78 V for 1/0.15 um, 0.75 V for 3/0.15 um and 0.64 V for 1/1 um at ss -40 C, and
-0.56 V for 1/1 um at tt 27 C. A long Tc is also weak, which keeps the X-cell current near its
-10 uA budget.
-
-### Delay cells
-The timing chain uses the kit's clkdlybuf4s15, clkdlybuf4s25 and clkdlybuf4s50 cells with
-clkinv_1 pairs, because ngspice stops on the dlygate4sd3_1's hvt pMOS model at ss -40 C in the
-kit's binned models. Under the continuous models used for sign-off the chain stretches about
-1.7 times at ss and 0.72 times at ff against tt, less than the plan's 1.9 to 2.2 times.
+### Benches on the real timing
+The match-line, read and retention benches take every enable from the timing block at their
+own corner, driven by CLK and the request pins through kit inverters. The match-line bench
+finds the evaluate edge in a short first run and then places the sense clock 3.0 ns after it
+from a source, because the row states the sense clock against the evaluate edge.
 
 ## Design failures
 

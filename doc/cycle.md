@@ -5,23 +5,25 @@ starts. The timing block decodes the registered request into global enables, whi
 word-line drivers, bit-line drivers, column senses and match-line senses buffer or gate
 locally. Every edge is timed from CLK rise, so the duty cycle of CLK does not matter.
 
-Every write goes through the column sense. The bit-line drivers first drive the lines from
-the data registers as in a compare, the column sense latches the driven lines as if they
-had been read, and the write-back phase writes the latched trit into the selected word. A
-refresh is the same cycle with the lines read from the word instead of driven. The written
-high comes from a pMOS to full VDD, and every read and refresh cycle starts by discharging
-all lines, so that no read starts above the nMOS precharge level.
+Every write goes through the column sense. The lines are discharged and precharged as for a
+read, the bit-line drivers then pull the line of each code bit 1 low from the data registers
+while no word reads, the column sense latches the lines as if they had been read, and the
+write-back phase writes the latched trit into the selected word. A refresh is the same cycle
+with the selected word read instead. The written high comes from a pMOS to full VDD, and
+every read, write and refresh cycle starts by discharging all lines, so that no read starts
+above the nMOS precharge level.
 
 ## Signals
 
 | signal | from | to | active | function |
 |---|---|---|---|---|
-| CLKR | timing | input registers | rising | register clock, CLK delayed so that WLEN and WBEN fall before SEL and D change |
+| CLKI | timing | input registers | rising | buffered CLK; the registers sample on it and their outputs change at least 0.1 ns after WLEN and WBEN fall |
 | SELR[15:0] | input registers | wldrv | high | registered one-hot word select |
 | D1R, D1RN, D0R, D0RN [15:0] | input registers | bldrv | high | registered trit code of each column and its complement |
-| DIS | timing | bldrv, colsense | high | read and refresh only: every line and every column reference discharged to 0 V |
-| BLPRE | timing | bldrv, colsense | high | lines and column references pulled up through nMOS to VDD - Vtn |
-| DRV | timing | bldrv | high | compare, and the drive phase of a write: the line whose code bit is 1 is pulled low, the other stays on its nMOS pull-up |
+| DIS | timing | bldrv, colsense | high | read, write and refresh: every line and every column reference discharged to 0 V, from the guard |
+| BLPRE | timing | bldrv, colsense | high | lines and column references pulled up through nMOS to VDD - Vtn; its fall couples the references down |
+| DRV | timing | bldrv | high | compare, and the drive phase of a write: the line whose code bit is 1 is pulled low |
+| HOLD | timing | bldrv | high | compare only: the line whose code bit is 0 stays on its nMOS pull-up |
 | WBEN, WBENN | timing | bldrv | high, low | write-back: each line driven to the latched trit, high through pMOS to VDD, low through nMOS |
 | RDLAT | timing | colsense | high | column sense clock: low resets the latches, the rising edge decides, and high holds Q and the write-back data until the next read or write |
 | PRE | timing | wldrv | high | XOR precharge requested |
@@ -40,13 +42,15 @@ Bit-line levels by cycle, for a column with code (D1, D0):
 | idle | VDD - Vtn | VDD - Vtn |
 | search, compare | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
 | read | discharged, precharged, then falls if the selected word's Sb1 is high | the same for Sb0 |
-| write, drive phase | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
+| write, drive phase | discharged, precharged, then low if D1, else floating at VDD - Vtn | the same for D0 |
 | write and refresh, write-back | VDD if Q1, else 0 V | VDD if Q0, else 0 V |
 
 The column sense reads a line as fallen (Q = 1) when it is below its column reference, which
-is precharged with the lines by an equal device into an equal capacitance per unit width and
-then coupled down by about 0.07 VDD when BLPRE falls. In a write the line driven low therefore
-latches as 1, and the write-back drives that line high, which stores Sb = D.
+is discharged and precharged with the lines by equal devices into an equal capacitance per
+unit width and then coupled down by about 0.07 VDD when BLPRE falls. In a write the line
+driven low therefore latches as 1, and the write-back drives that line high, which stores
+Sb = D. The line of a code bit 0 floats in the drive phase exactly as an unread line does,
+and every word keeps its XOR precharge on, so no cell loads it.
 
 ## Cycle
 
@@ -59,22 +63,23 @@ bound of an earliest one.
 | every | WLEN and WBEN low, previous write-back ends | 0.2 | 0.5 | 0.15 |
 | every | SELR and D change | at least 0.1 after WLEN and WBEN low | same | same |
 | read, write, refresh | RDLAT low, column latches reset | at least 0.1 after WLEN and WBEN low | | |
-| read, refresh | DIS, from WLEN low to the guard; PRE low | | | |
-| every | line drive starts (BLPRE, or DRV in a write), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
-| search | compare: BLPRE low, PRE low, DRV high | 0.9 | 2.0 | precharge at least 0.5 ns long |
+| every | line drive starts (BLPRE, or DIS), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
+| read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | | | |
+| search | compare: BLPRE low, every PREN high, then DRV and HOLD high | 0.9 | 2.0 | precharge at least 0.5 ns long |
 | search | evaluate edge: PRECHN high, then EVALG high | 2.0 | compare at least 2.4 ns | compare at least 0.7 ns |
-| search | release: EVALG low, then DRV low and BLPRE high | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
+| search | release: EVALG low, then DRV and HOLD low and BLPRE high | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
 | search | SAE low at the evaluate edge, SAE high | evaluate + 1.9 | MATCH settled by 9.5 | at least ML fall + 0.3 after evaluate |
-| read, refresh | PRE high after the lines are precharged, before RL | | | |
-| read, refresh | RL high, lines released (BLPRE low) | 1.0 | 2.2 | |
-| write | RL high and DRV high from the guard | | | |
+| read, write, refresh | PRE high after DIS, once the lines are precharged | | | |
+| read, refresh | RL high (the selected word's PREN high first), BLPRE low | 1.0 | 2.2 | |
+| write | BLPRE low, then DRV high, with RL low in every word | 1.0 | 2.2 | |
 | read, write, refresh | RDLAT high, column latches decide | at least RL + 1.9 | at least RL + 3.8 | at least RL + read + 0.3 |
 | read | RL low, then BLPRE high | after RDLAT | | |
-| write, refresh | RL low, DRV low, PRE low | after RDLAT | | |
-| write, refresh | WLEN and WBEN high, write-back until the next CLK rise | RL low + 0.2 | at least 3.5 ns long | |
+| write, refresh | DRV low, PRE low, RL high in the selected word | after RDLAT | | |
+| write, refresh | WLEN and WBEN high, write-back until the next CLK rise | RDLAT + 0.3 | at least 3.5 ns long | |
 
 The X cells conduct from the held line to the low line from compare start to release, so
 release comes as early as the single-mismatch match line allows, and the sense clock then
-reads an isolated match line. The written level is set with RL high until just before the
-write-back, so the selected word's XOR node is already low when the word line opens, and a
-later read does not lose the coupling of a falling XOR node through Tc.
+reads an isolated match line. RL stays high through the write-back, so the selected word's
+XOR node is low while the stored level is set, as it is in a read, and a later read does not
+lose the coupling of a falling XOR node through Tc's channel. The write-back pMOS then also
+carries the Tc and Trx current of every cell written high.

@@ -24,17 +24,23 @@ sits at about 0.75 V at ss -40 C 1.62 V, and Tc then reads at under 1 uA. Three 
 the level that a read sees. The write-back drives a high line to full VDD through a pMOS, so
 the access device is not starved of drain voltage. The access device is wide and short
 (2/0.15 um), which adds about 40 mV in the 3.5 ns write-back pulse against 0.5/0.5 um. RL is
-high in the write and refresh cycles until just before the write-back, so the selected word's
-XOR node is already low when the stored level is set, and a read loses nothing to the
-coupling of a falling XOR node through Tc (about 35 mV). A scratch run of one cell on a 40 fF
+high through the write-back, so the selected word's XOR node is at 0 V and Tc's channel is
+formed while the stored level is set, as in a read, and a read loses nothing to the coupling
+of that channel (about 35 mV when the level is set with the XOR node high or floating). The
+write-back pMOS carries the Tc and Trx current of every cell written high, and the
+write-back pull-down holds a low line near 0 V against the X cells of the other 15 words,
+which conduct from the high line while the XOR precharge is off. A scratch run of one cell on a 40 fF
 line at ss -40 C 1.62 V, through a 3.5 ns pulse, gave 0.826 V after the word line falls,
 against 0.745 V for the first circuit.
 
-Every write goes through the column sense. The drivers pull the line of each code bit 1 low
-as in a compare, the column sense latches the lines as a read would, and the write-back
-drives the latched code back. One write-back path then serves writes and refreshes, and Q
-shows the word just written. Each read and refresh cycle begins by discharging every line
-(DIS), then precharges them, so that a line written to VDD in the previous cycle does not
+Every write goes through the column sense. The lines and the column references are
+discharged and precharged as for a read, and with no word reading and every XOR precharge
+on, the drivers pull the line of each code bit 1 low. The line of a code bit 0 then floats
+exactly as an unread line does, with no cell loading it, the column sense latches the lines
+as a read would, and the write-back drives the latched code back. One write-back path then
+serves writes and refreshes, and Q shows the word just written. Each read, write and refresh
+cycle begins by discharging every line (DIS) from the guard, once every word line is below
+0.3 V, then precharges them, so that a line written to VDD in the previous cycle does not
 start a read above the precharge level.
 
 ### Cell sizes
@@ -59,13 +65,15 @@ latch alone, which an own row holds.
 
 ### Read clamp
 In a read the unselected words keep their XOR precharge on, and only the selected word's
-PREN follows its RL off. An unselected cell with a stored high then feeds its falling line
+PREN goes off, just before its RL rises. An unselected cell with a stored high then feeds its falling line
 from VDD through Tpre and Tc once the line is a threshold below the stored high, which holds
 the line above the level at which X cells could join BL to BLB, and its XOR node, held at
 VDD, can never pass charge from the opposite line. The clamp of the first circuit in the
-bit-line driver goes. The XOR precharge is off in every phase that drives a line low (DIS,
-compare, the drive phase of a write, write-back), so that no current runs from Tpre through
-Tc into a low line.
+bit-line driver goes. The XOR precharge is off during DIS, compare and write-back, so that no
+current runs from Tpre through Tc into a low line there, and every word's PREN is off before
+DRV rises at compare start. In the drive phase of a write it stays on, because the line of a
+code bit 0 must float unloaded, and the cells on a driven line then draw current from Tpre
+for the length of that phase.
 
 ### Match-line sense
 The output latch goes. SAE falls at the evaluate edge, which resets the latch, rises at the
@@ -75,10 +83,11 @@ rail, and it is valid from the sense until the next search's evaluate edge.
 
 ### Registered macro inputs
 SRCH, WR, RD, SEL[15:0], D1[15:0] and D0[15:0] are captured by lean master-slave registers
-(`shel_dff`) on CLKR, a copy of CLK delayed by about 0.15 ns, so that WLEN and WBEN, which
-fall from CLK by the shortest path, are low at least 0.1 ns before SEL and D change. The pins
-keep their setup time of 0.5 ns and hold time of 0.3 ns to CLK rise at every corner. A cycle
-executes the request that the logic launched on the previous CLK rise.
+(`shel_dff`) on the buffered CLK. Their outputs are slowed after the sampling point, so that
+WLEN and WBEN, which fall from CLK by the shortest path, are low at least 0.1 ns before SEL
+and D change, while the pins keep their setup time of 0.5 ns and hold time of 0.3 ns to CLK
+rise at every corner. A cycle executes the request that the logic launched on the previous
+CLK rise.
 
 | pin | direction | timing |
 |---|---|---|
@@ -97,6 +106,13 @@ as both are held, and a floating high line would be pulled down by the X cells o
 column, so a mismatching cell's XOR node would follow it down and its word would match. The
 pull-up holds the line above the mismatching XOR node's threshold with X stored in all 15
 other words of the column, at every corner, and the mlsense bench stores exactly that.
+
+### Process corners
+In this kit's corner parameters, sf is fast nMOS with slow pMOS and fs is slow nMOS with
+fast pMOS (at 85 C and 1.62 V a 1/0.15 um nfet_01v8 draws 348 uA at sf, 315 uA at tt and
+283 uA at fs with 0.9 V across it). The locked retention row at fs 85 C 1.62 V therefore
+holds slow nMOS at low supply, and an own retention row at sf 85 C 1.62 V holds the
+leakier case.
 
 ### Benches on the real timing
 The match-line, read and retention benches take every enable from the timing block at their

@@ -231,12 +231,78 @@ C {lab_pin.sym} 430 0 0 0 {name=l45 lab=SAE}
 C {lab_pin.sym} 470 0 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 470 -30 0 0 {name=l47 lab=tail}
 C {lab_pin.sym} 470 30 0 0 {name=l48 lab=VSS}
-T {output latch} 1000 -250 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1100 -150 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1040 -170 0 0 {name=l49 lab=outm}
-C {lab_pin.sym} 1040 -130 0 0 {name=l50 lab=matchb}
-C {lab_pin.sym} 1160 -150 0 0 {name=l51 lab=MATCH}
-C {sky130_stdcells/nand2_1.sym} 1100 0 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1040 -20 0 0 {name=l52 lab=outr}
-C {lab_pin.sym} 1040 20 0 0 {name=l53 lab=MATCH}
-C {lab_pin.sym} 1160 0 0 0 {name=l54 lab=matchb}
+T {match output} 1000 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -150 0 0 {name=Mpo
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 -150 0 0 {name=l1001 lab=outm}
+C {lab_pin.sym} 1120 -150 0 0 {name=l1002 lab=VDD}
+C {lab_pin.sym} 1120 -180 0 0 {name=l1003 lab=VDD}
+C {lab_pin.sym} 1120 -120 0 0 {name=l1004 lab=MATCH}
+T {drives the match pin and the logic that captures it} 1160 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mno
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 0 0 0 {name=l1005 lab=outm}
+C {lab_pin.sym} 1120 0 0 0 {name=l1006 lab=VSS}
+C {lab_pin.sym} 1120 -30 0 0 {name=l1007 lab=MATCH}
+C {lab_pin.sym} 1120 30 0 0 {name=l1008 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -150 0 0 {name=Mpd
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -150 0 0 {name=l1009 lab=outr}
+C {lab_pin.sym} 1420 -150 0 0 {name=l1010 lab=VDD}
+C {lab_pin.sym} 1420 -180 0 0 {name=l1011 lab=VDD}
+C {lab_pin.sym} 1420 -120 0 0 {name=l1012 lab=outr_b}
+T {same gate load on both latch outputs} 1460 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=Mnd
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 0 0 0 {name=l1013 lab=outr}
+C {lab_pin.sym} 1420 0 0 0 {name=l1014 lab=VSS}
+C {lab_pin.sym} 1420 -30 0 0 {name=l1015 lab=outr_b}
+C {lab_pin.sym} 1420 30 0 0 {name=l1016 lab=VSS}

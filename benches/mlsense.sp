@@ -86,12 +86,14 @@ xcolwires15 bl_odd blb_odd VSS shel_column_wires
 xwldrv_a SEL_A WLEN VSS PRENG EVALG wl_a rl_a pren_a eval_a VDD VSS shel_wldrv
 xrow_a bl0 bl1 bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd
 + blb0 blb1 blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd
-+ wl_a rl_a pren_a eval_a PRECHN SAE vref match_a VDD VSS shel_row
++ wl_a rl_a pren_a eval_a ml_a PRECHN SAE vref match_a VDD VSS shel_row
+xrowwires_a ml_a wl_a rl_a pren_a eval_a VSS shel_row_wires
 xmatchload_a match_a VSS VSS VDD VDD matchload_a sky130_fd_sc_hd__inv_1
 xwldrv_b SEL_B WLEN VSS PRENG EVALG wl_b rl_b pren_b eval_b VDD VSS shel_wldrv
 xrow_b bl0 bl1 bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd
 + blb0 blb1 blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd
-+ wl_b rl_b pren_b eval_b PRECHN SAE vref match_b VDD VSS shel_row
++ wl_b rl_b pren_b eval_b ml_b PRECHN SAE vref match_b VDD VSS shel_row
+xrowwires_b ml_b wl_b rl_b pren_b eval_b VSS shel_row_wires
 xmatchload_b match_b VSS VSS VDD VDD matchload_b sky130_fd_sc_hd__inv_1
 
 * the other 14 words, reduced to their pair on columns 0 and 1 (x, then 0) with a precharged match line

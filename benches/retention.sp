@@ -12,17 +12,20 @@ vss VSS 0 0
 xwldrv0 SEL0 WLEN VSS PRENG EVALG wl0 rl0 pren0 eval0 VDD VSS shel_wldrv
 xrow0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 rl0 pren0
-+ eval0 PRECHN SAE vref MATCH0 VDD VSS shel_row
++ eval0 ml0 PRECHN SAE vref MATCH0 VDD VSS shel_row
+xrowwires0 ml0 wl0 rl0 pren0 eval0 VSS shel_row_wires
 xmatchload0 MATCH0 VSS VSS VDD VDD matchload0 sky130_fd_sc_hd__inv_1
 xwldrv1 SEL1 WLEN VSS PRENG EVALG wl1 rl1 pren1 eval1 VDD VSS shel_wldrv
 xrow1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl1 rl1 pren1
-+ eval1 PRECHN SAE vref MATCH1 VDD VSS shel_row
++ eval1 ml1 PRECHN SAE vref MATCH1 VDD VSS shel_row
+xrowwires1 ml1 wl1 rl1 pren1 eval1 VSS shel_row_wires
 xmatchload1 MATCH1 VSS VSS VDD VDD matchload1 sky130_fd_sc_hd__inv_1
 xwldrv2 SEL2 WLEN VSS PRENG EVALG wl2 rl2 pren2 eval2 VDD VSS shel_wldrv
 xrow2 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl2 rl2 pren2
-+ eval2 PRECHN SAE vref MATCH2 VDD VSS shel_row
++ eval2 ml2 PRECHN SAE vref MATCH2 VDD VSS shel_row
+xrowwires2 ml2 wl2 rl2 pren2 eval2 VSS shel_row_wires
 xmatchload2 MATCH2 VSS VSS VDD VDD matchload2 sky130_fd_sc_hd__inv_1
 
 * columns 0 to 7 rest at the precharge level and 8 to 15 are held low between searches,

@@ -11,67 +11,83 @@
 xwldrv0 SEL0 WLEN RLEN PRENG EVALG wl0 rl0 pren0 eval0 VDD VSS shel_wldrv
 xrow0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 rl0 pren0
-+ eval0 PRECHN SAE vref MATCH0 VDD VSS shel_row
++ eval0 ml0 PRECHN SAE vref MATCH0 VDD VSS shel_row
+xrowwires0 ml0 wl0 rl0 pren0 eval0 VSS shel_row_wires
 xwldrv1 SEL1 WLEN RLEN PRENG EVALG wl1 rl1 pren1 eval1 VDD VSS shel_wldrv
 xrow1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl1 rl1 pren1
-+ eval1 PRECHN SAE vref MATCH1 VDD VSS shel_row
++ eval1 ml1 PRECHN SAE vref MATCH1 VDD VSS shel_row
+xrowwires1 ml1 wl1 rl1 pren1 eval1 VSS shel_row_wires
 xwldrv2 SEL2 WLEN RLEN PRENG EVALG wl2 rl2 pren2 eval2 VDD VSS shel_wldrv
 xrow2 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl2 rl2 pren2
-+ eval2 PRECHN SAE vref MATCH2 VDD VSS shel_row
++ eval2 ml2 PRECHN SAE vref MATCH2 VDD VSS shel_row
+xrowwires2 ml2 wl2 rl2 pren2 eval2 VSS shel_row_wires
 xwldrv3 SEL3 WLEN RLEN PRENG EVALG wl3 rl3 pren3 eval3 VDD VSS shel_wldrv
 xrow3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl3 rl3 pren3
-+ eval3 PRECHN SAE vref MATCH3 VDD VSS shel_row
++ eval3 ml3 PRECHN SAE vref MATCH3 VDD VSS shel_row
+xrowwires3 ml3 wl3 rl3 pren3 eval3 VSS shel_row_wires
 xwldrv4 SEL4 WLEN RLEN PRENG EVALG wl4 rl4 pren4 eval4 VDD VSS shel_wldrv
 xrow4 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl4 rl4 pren4
-+ eval4 PRECHN SAE vref MATCH4 VDD VSS shel_row
++ eval4 ml4 PRECHN SAE vref MATCH4 VDD VSS shel_row
+xrowwires4 ml4 wl4 rl4 pren4 eval4 VSS shel_row_wires
 xwldrv5 SEL5 WLEN RLEN PRENG EVALG wl5 rl5 pren5 eval5 VDD VSS shel_wldrv
 xrow5 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl5 rl5 pren5
-+ eval5 PRECHN SAE vref MATCH5 VDD VSS shel_row
++ eval5 ml5 PRECHN SAE vref MATCH5 VDD VSS shel_row
+xrowwires5 ml5 wl5 rl5 pren5 eval5 VSS shel_row_wires
 xwldrv6 SEL6 WLEN RLEN PRENG EVALG wl6 rl6 pren6 eval6 VDD VSS shel_wldrv
 xrow6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl6 rl6 pren6
-+ eval6 PRECHN SAE vref MATCH6 VDD VSS shel_row
++ eval6 ml6 PRECHN SAE vref MATCH6 VDD VSS shel_row
+xrowwires6 ml6 wl6 rl6 pren6 eval6 VSS shel_row_wires
 xwldrv7 SEL7 WLEN RLEN PRENG EVALG wl7 rl7 pren7 eval7 VDD VSS shel_wldrv
 xrow7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl7 rl7 pren7
-+ eval7 PRECHN SAE vref MATCH7 VDD VSS shel_row
++ eval7 ml7 PRECHN SAE vref MATCH7 VDD VSS shel_row
+xrowwires7 ml7 wl7 rl7 pren7 eval7 VSS shel_row_wires
 xwldrv8 SEL8 WLEN RLEN PRENG EVALG wl8 rl8 pren8 eval8 VDD VSS shel_wldrv
 xrow8 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl8 rl8 pren8
-+ eval8 PRECHN SAE vref MATCH8 VDD VSS shel_row
++ eval8 ml8 PRECHN SAE vref MATCH8 VDD VSS shel_row
+xrowwires8 ml8 wl8 rl8 pren8 eval8 VSS shel_row_wires
 xwldrv9 SEL9 WLEN RLEN PRENG EVALG wl9 rl9 pren9 eval9 VDD VSS shel_wldrv
 xrow9 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl9 rl9 pren9
-+ eval9 PRECHN SAE vref MATCH9 VDD VSS shel_row
++ eval9 ml9 PRECHN SAE vref MATCH9 VDD VSS shel_row
+xrowwires9 ml9 wl9 rl9 pren9 eval9 VSS shel_row_wires
 xwldrv10 SEL10 WLEN RLEN PRENG EVALG wl10 rl10 pren10 eval10 VDD VSS shel_wldrv
 xrow10 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl10 rl10 pren10
-+ eval10 PRECHN SAE vref MATCH10 VDD VSS shel_row
++ eval10 ml10 PRECHN SAE vref MATCH10 VDD VSS shel_row
+xrowwires10 ml10 wl10 rl10 pren10 eval10 VSS shel_row_wires
 xwldrv11 SEL11 WLEN RLEN PRENG EVALG wl11 rl11 pren11 eval11 VDD VSS shel_wldrv
 xrow11 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl11 rl11 pren11
-+ eval11 PRECHN SAE vref MATCH11 VDD VSS shel_row
++ eval11 ml11 PRECHN SAE vref MATCH11 VDD VSS shel_row
+xrowwires11 ml11 wl11 rl11 pren11 eval11 VSS shel_row_wires
 xwldrv12 SEL12 WLEN RLEN PRENG EVALG wl12 rl12 pren12 eval12 VDD VSS shel_wldrv
 xrow12 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl12 rl12 pren12
-+ eval12 PRECHN SAE vref MATCH12 VDD VSS shel_row
++ eval12 ml12 PRECHN SAE vref MATCH12 VDD VSS shel_row
+xrowwires12 ml12 wl12 rl12 pren12 eval12 VSS shel_row_wires
 xwldrv13 SEL13 WLEN RLEN PRENG EVALG wl13 rl13 pren13 eval13 VDD VSS shel_wldrv
 xrow13 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl13 rl13 pren13
-+ eval13 PRECHN SAE vref MATCH13 VDD VSS shel_row
++ eval13 ml13 PRECHN SAE vref MATCH13 VDD VSS shel_row
+xrowwires13 ml13 wl13 rl13 pren13 eval13 VSS shel_row_wires
 xwldrv14 SEL14 WLEN RLEN PRENG EVALG wl14 rl14 pren14 eval14 VDD VSS shel_wldrv
 xrow14 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl14 rl14 pren14
-+ eval14 PRECHN SAE vref MATCH14 VDD VSS shel_row
++ eval14 ml14 PRECHN SAE vref MATCH14 VDD VSS shel_row
+xrowwires14 ml14 wl14 rl14 pren14 eval14 VSS shel_row_wires
 xwldrv15 SEL15 WLEN RLEN PRENG EVALG wl15 rl15 pren15 eval15 VDD VSS shel_wldrv
 xrow15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl15 rl15 pren15
-+ eval15 PRECHN SAE vref MATCH15 VDD VSS shel_row
++ eval15 ml15 PRECHN SAE vref MATCH15 VDD VSS shel_row
+xrowwires15 ml15 wl15 rl15 pren15 eval15 VSS shel_row_wires
 
 * columns
 xbldrv0 D1_0 D0_0 wb1_0 wb0_0 BLPRE SRCHEN WREN REF RDLAT bl0 blb0 VDD VSS shel_bldrv

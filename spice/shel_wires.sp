@@ -1,5 +1,6 @@
 * estimated wire loads of the levels above the leaves, 0.2 fF per um of routed line
-* these stand in for extraction until a level is drawn, and are dropped from a drawn row
+* these stand in for extraction until a level is drawn; the levels above each row place its
+* row wires beside it, and drop them once the row is drawn
 
 * word row: ML, WL, RL, PREN and EVAL each run the 80 um of 8 pairs
 .subckt shel_row_wires ML WL RL PREN EVAL VSS

@@ -11,29 +11,41 @@ namespace eval energy {
     variable columns 16
 }
 
-# the last search of the expected results, as {cycle start, its checks}
-proc energy::last_search {expect} {
+# searches of the expected results, grouped into runs of consecutive operations, each
+# search as {cycle start, its checks}
+proc energy::search_runs {expect} {
     if {![file readable $expect]} {
         error "$expect: no expected results"
     }
     set channel [open $expect r]
-    set last -1
-    set checks {}
+    set searches [dict create]
     foreach line [split [read $channel] "\n"] {
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
         lassign $line t node level op
         if {![string match match* $node]} continue
-        if {$op > $last} {
-            set last $op
-            set checks {}
-        }
-        if {$op == $last} { lappend checks [list $t $node $level] }
+        dict lappend searches $op [list $t $node $level]
     }
     close $channel
-    if {$last < 0} {
+    if {[dict size $searches] == 0} {
         error "$expect: no search"
     }
-    return [list [expr {[stimulus::edge_time $last] * 1e-9}] $checks]
+    set runs {}
+    set run {}
+    set previous ""
+    foreach op [lsort -integer [dict keys $searches]] {
+        if {$previous ne "" && $op != $previous + 1} {
+            lappend runs $run
+            set run {}
+        }
+        lappend run [list [expr {[stimulus::edge_time $op] * 1e-9}] [dict get $searches $op]]
+        set previous $op
+    }
+    lappend runs $run
+    return $runs
+}
+
+proc energy::last_search {expect} {
+    return [lindex [search_runs $expect] end end]
 }
 
 # supply current flows out of the source's positive node, so ngspice gives it negative
@@ -69,11 +81,17 @@ if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
         if {$waves eq ""} { set waves [file join [wave::run_dir] energy.txt] }
         set vdd [wave::vdd]
         set wave [wave::load $waves]
-        lassign [energy::last_search $expect] start checks
+        set runs [energy::search_runs $expect]
+        if {[llength $runs] < 2} {
+            error "$expect: [llength $runs] run of searches, not one with X cells and one without"
+        }
+        lassign [lindex $runs 0 end] start checks
+        lassign [lindex $runs end end] start_nox checks_nox
         wave::figure e_search_pj [expr {[energy::search_energy $wave vmacro $start $vdd] * 1e12}]
+        wave::figure e_search_nox_pj [expr {[energy::search_energy $wave vmacro $start_nox $vdd] * 1e12}]
         wave::figure i_x_ua [expr {[energy::mean_current $wave vprobe $energy::x_window] * 1e6}]
         wave::figure i_colsense_ua [expr {$energy::columns * [energy::mean_current $wave vsense $energy::sense_window] * 1e6}]
-        wave::figure search_errors [energy::search_errors $wave $checks $vdd] %d
+        wave::figure search_errors [expr {[energy::search_errors $wave $checks $vdd] + [energy::search_errors $wave $checks_nox $vdd]}] %d
     } message]} {
         puts stderr "energy: $message"
         exit 1

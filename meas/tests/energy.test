@@ -52,6 +52,25 @@ test energy-5 "a wrong match output of the last search counts" -body {
     energy::search_errors [wave::load $currents] $checks 1.8
 } -result 1
 
+test energy-10 "searches split into runs at a non-search operation" -body {
+    set runs [energy::search_runs [write_file runs.expect "# time_ns node level op line
+189.70 match0 0 17 20
+199.70 match0 1 18 21
+229.70 match0 0 21 30
+239.70 match0 1 22 31
+249.70 match0 1 23 32
+"]]
+    list [llength $runs] [llength [lindex $runs 0]] [llength [lindex $runs 1]] [expr {abs([lindex $runs 0 end 0] - 200e-9) < 1e-15}] [expr {abs([lindex $runs 1 end 0] - 250e-9) < 1e-15}]
+} -result {2 2 3 1 1}
+
+test energy-11 "the last search of the last run, not of the first" -body {
+    set path [write_file order.expect "# time_ns node level op line
+229.70 match0 0 21 30
+189.70 match0 0 17 20
+"]
+    expr {abs([lindex [energy::last_search $path] 0] - 230e-9) < 1e-15}
+} -result 1
+
 test energy-6 "an expect file with no search fails" -body {
     energy::last_search [write_file none.expect "# nothing\n"]
 } -returnCodes error -match glob -result "*no search"

@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CASES    := routing onemiss
 STIMULI  := $(CASES:%=build/stim/%.sp) build/stim/retention.sp
 
-.PHONY: all netlist stim test main bench signoff pending clean
+.PHONY: all netlist stim test main bench signoff crossings pending clean
 
 all: netlist stim
 
@@ -44,6 +44,12 @@ bench: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench once at the crossings of the specification's ranges
+CROSSINGS := ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_rclow,ff_85C_1v98_rchigh
+crossings: all
+	signoff sim benches/crossings.toml mlsense read colsense timing --corner $(CROSSINGS) \
+	    --out build/signoff/crossings 2>&1 | tee build/crossings.log
 
 pending:
 	@cat signoff/pending

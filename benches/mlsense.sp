@@ -6,98 +6,111 @@ shel mlsense: single-mismatch and matched match lines against the trip of their 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-.include $ROOT/benches/windows.sp
+* clock and requests: write word b and the load words, write word a, then search
+vclk s_clk 0 pulse({vdd} 0 10n 0.1n 0.1n 4.9n 10n)
+xclk1 s_clk VSS VSS VDD VDD b_clk sky130_fd_sc_hd__inv_2
+xclk2 b_clk VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_8
+vwr s_wr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
+xwr s_wr VSS VSS VDD VDD WR sky130_fd_sc_hd__inv_2
+vsrch s_srch 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+xsrch s_srch VSS VSS VDD VDD SRCH sky130_fd_sc_hd__inv_2
+vrd s_rd 0 {vdd}
+xrd s_rd VSS VSS VDD VDD RD sky130_fd_sc_hd__inv_2
 
-* global enables
-vblpre BLPRE_n VSS pwl(0 {0} 2.2n {0} 2.3n {vdd} 22.5n {vdd} 22.6n {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})
-xin_blpre BLPRE_n VSS VSS VDD VDD BLPRE sky130_fd_sc_hd__inv_2
-vwren WREN_n VSS pwl(0 {vdd} 2.5n {vdd} 2.6n {0} 12.2n {0} 12.3n {vdd} 12.5n {vdd} 12.6n {0} 22.2n {0} 22.3n {vdd})
-xin_wren WREN_n VSS VSS VDD VDD WREN sky130_fd_sc_hd__inv_2
-vwlen WLEN_n VSS pwl(0 {vdd} 3n {vdd} 3.1n {0} 12.2n {0} 12.3n {vdd} 13n {vdd} 13.1n {0} 22.2n {0} 22.3n {vdd})
-xin_wlen WLEN_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_2
-vsrchen SRCHEN_n VSS pwl(0 {vdd} 22.9n {vdd} 23n {0} {28n+late} {0} {28.1n+late} {vdd})
-xin_srchen SRCHEN_n VSS VSS VDD VDD SRCHEN sky130_fd_sc_hd__inv_2
-vpreng PRENG_n VSS pwl(0 {0} 22.5n {0} 22.6n {vdd} 22.9n {vdd} 23n {0})
-xin_preng PRENG_n VSS VSS VDD VDD PRENG sky130_fd_sc_hd__inv_2
-vevalg EVALG_n VSS pwl(0 {vdd} {24n+late} {vdd} {24.1n+late} {0} {28n+late} {0} {28.1n+late} {vdd})
-xin_evalg EVALG_n VSS VSS VDD VDD EVALG sky130_fd_sc_hd__inv_2
-vprechn PRECHN_n VSS pwl(0 {vdd} 0.5n {vdd} 0.6n {0} 22.5n {0} 22.6n {vdd} {24n+late} {vdd} {24.1n+late} {0})
-xin_prechn PRECHN_n VSS VSS VDD VDD PRECHN sky130_fd_sc_hd__inv_2
-* the first sense pulse serves the trip search, before any line moves, and sets both outputs high
-vsae SAE_n VSS pwl(0 {vdd} 0.8n {vdd} 0.9n {0} 1.3n {0} 1.4n {vdd} {27n+late} {vdd} {27.1n+late} {0} {28n+late} {0} {28.1n+late} {vdd})
-xin_sae SAE_n VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_2
-xglobal PRENG EVALG WLEN VSS BLPRE SRCHEN WREN VSS VSS PRECHN SAE VSS shel_global_wires
+* timing block; its own sense clock goes to its wire load only
+xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN sae_timing WLEN RLEN VDD VSS shel_timing
+xglobal BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN sae_timing WLEN RLEN clki VSS shel_global_wires
 
-* word select: word b and the other words in cycle 0, word a in cycle 1, search in cycle 2
-vselb SEL_B_n VSS pwl(0 {vdd} 2.35n {vdd} 2.45n {0} 12.35n {0} 12.45n {vdd})
-xin_selb SEL_B_n VSS VSS VDD VDD SEL_B sky130_fd_sc_hd__inv_2
-vsell SEL_L_n VSS pwl(0 {vdd} 2.35n {vdd} 2.45n {0} 12.35n {0} 12.45n {vdd})
-xin_sell SEL_L_n VSS VSS VDD VDD SEL_L sky130_fd_sc_hd__inv_2
-vsela SEL_A_n VSS pwl(0 {vdd} 12.35n {vdd} 12.45n {0} 22.35n {0} 22.45n {vdd})
-xin_sela SEL_A_n VSS VSS VDD VDD SEL_A sky130_fd_sc_hd__inv_2
+* the sense clock of both latches rises 3.0 ns after the evaluate edge; .control finds the
+* edge, sets tsense and resumes, and a first pulse at 0.9 ns serves the trip search
+vtsense tsense 0 0.9
+bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p))
+rsae s_sae SAE 50
+csae SAE VSS 16f
 
-* trit code of the mismatch column and the matched column
-vd1_0 D1_0_n VSS pwl(0 {0} 22.35n {0} 22.45n {vdd})
-xin_d1_0 D1_0_n VSS VSS VDD VDD D1_0 sky130_fd_sc_hd__inv_2
-xbw_d1_0 D1_0 VSS shel_bit_wire
-vd0_0 D0_0_n VSS pwl(0 {0} 12.35n {0} 12.45n {vdd} 22.35n {vdd} 22.45n {0})
-xin_d0_0 D0_0_n VSS VSS VDD VDD D0_0 sky130_fd_sc_hd__inv_2
-xbw_d0_0 D0_0 VSS shel_bit_wire
-vd1_1 D1_1_n VSS pwl(0 {0})
-xin_d1_1 D1_1_n VSS VSS VDD VDD D1_1 sky130_fd_sc_hd__inv_2
-xbw_d1_1 D1_1 VSS shel_bit_wire
-vd0_1 D0_1_n VSS pwl(0 {vdd})
-xin_d0_1 D0_1_n VSS VSS VDD VDD D0_1 sky130_fd_sc_hd__inv_2
-xbw_d0_1 D0_1 VSS shel_bit_wire
-xbldrv0 D1_0 D0_0 wb1_0 wb0_0 BLPRE SRCHEN WREN VSS VSS bl0 blb0 VDD VSS shel_bldrv
-xcolsense0 bl0 blb0 VSS q1_0 q0_0 wb1_0 wb0_0 VDD VSS shel_colsense
+* select and data, changed by the registers 0.4 ns after each CLK rise
+vselb s_selb 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd})
+xselb s_selb VSS VSS VDD VDD SEL_B sky130_fd_sc_hd__inv_2
+xselbw SEL_B VSS shel_bit_wire
+vsela s_sela 0 pwl(0 {vdd} 20.4n {vdd} 20.5n 0 30.4n 0 30.5n {vdd})
+xsela s_sela VSS VSS VDD VDD SEL_A sky130_fd_sc_hd__inv_2
+xselaw SEL_A VSS shel_bit_wire
+
+* trit code of columns 0 and 1: word b and the loads x then 0, word a 1 then 0, key 0 then 0
+vd1_0 s_d1_0 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd} 30.4n {vdd} 30.5n 0)
+xd1_0 s_d1_0 VSS VSS VDD VDD d1_0 sky130_fd_sc_hd__inv_2
+xd1n_0 d1_0 VSS VSS VDD VDD d1n_0 sky130_fd_sc_hd__inv_1
+vd0_0 s_d0_0 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 30.4n 0 30.5n {vdd})
+xd0_0 s_d0_0 VSS VSS VDD VDD d0_0 sky130_fd_sc_hd__inv_2
+xd0n_0 d0_0 VSS VSS VDD VDD d0n_0 sky130_fd_sc_hd__inv_1
+vd1_1 s_d1_1 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0)
+xd1_1 s_d1_1 VSS VSS VDD VDD d1_1 sky130_fd_sc_hd__inv_2
+xd1n_1 d1_1 VSS VSS VDD VDD d1n_1 sky130_fd_sc_hd__inv_1
+vd0_1 s_d0_1 0 {vdd}
+xd0_1 s_d0_1 VSS VSS VDD VDD d0_1 sky130_fd_sc_hd__inv_2
+xd0n_1 d0_1 VSS VSS VDD VDD d0n_1 sky130_fd_sc_hd__inv_1
+xdw1_0 d1_0 VSS shel_bit_wire
+xdw0_0 d0_0 VSS shel_bit_wire
+xdw1_1 d1_1 VSS shel_bit_wire
+xdw0_1 d0_1 VSS shel_bit_wire
+
+* columns 0 and 1
+xbldrv0 d1_0 d1n_0 d0_0 d0n_0 wb1n_0 wb0n_0 BLPRE DIS DRV HOLD WBEN WBENN bl0 blb0 VDD VSS shel_bldrv
+xcolsense0 bl0 blb0 BLPRE DIS RDLAT q1_0 q0_0 wb1n_0 wb0n_0 VDD VSS shel_colsense
 xcolwires0 bl0 blb0 VSS shel_column_wires
-xbldrv1 D1_1 D0_1 wb1_1 wb0_1 BLPRE SRCHEN WREN VSS VSS bl1 blb1 VDD VSS shel_bldrv
-xcolsense1 bl1 blb1 VSS q1_1 q0_1 wb1_1 wb0_1 VDD VSS shel_colsense
+xbldrv1 d1_1 d1n_1 d0_1 d0n_1 wb1n_1 wb0n_1 BLPRE DIS DRV HOLD WBEN WBENN bl1 blb1 VDD VSS shel_bldrv
+xcolsense1 bl1 blb1 BLPRE DIS RDLAT q1_1 q0_1 wb1n_1 wb0n_1 VDD VSS shel_colsense
 xcolwires1 bl1 blb1 VSS shel_column_wires
 
-* columns 2 to 15 carry only words a and b, so one kit inverter drives each line of all even
-* and one of all odd columns, rail to rail, and their matching cells discharge no later than
-* with the real drivers
-vbl_even bl_even_n VSS pwl(0 {0} 12.5n {0} 12.6n {vdd} 22.2n {vdd} 22.3n {0})
-xin_bl_even bl_even_n VSS VSS VDD VDD bl_even sky130_fd_sc_hd__inv_2
-vblb_even blb_even_n VSS pwl(0 {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})
-xin_blb_even blb_even_n VSS VSS VDD VDD blb_even sky130_fd_sc_hd__inv_2
-vbl_odd bl_odd_n VSS pwl(0 {0} 22.9n {0} 23n {vdd} {28n+late} {vdd} {28.1n+late} {0})
-xin_bl_odd bl_odd_n VSS VSS VDD VDD bl_odd sky130_fd_sc_hd__inv_2
-vblb_odd blb_odd_n VSS pwl(0 {0} 12.5n {0} 12.6n {vdd} 22.2n {vdd} 22.3n {0})
-xin_blb_odd blb_odd_n VSS VSS VDD VDD blb_odd sky130_fd_sc_hd__inv_2
-xcolwires2 bl_even blb_even VSS shel_column_wires
-xcolwires3 bl_odd blb_odd VSS shel_column_wires
-xcolwires4 bl_even blb_even VSS shel_column_wires
-xcolwires5 bl_odd blb_odd VSS shel_column_wires
-xcolwires6 bl_even blb_even VSS shel_column_wires
-xcolwires7 bl_odd blb_odd VSS shel_column_wires
-xcolwires8 bl_even blb_even VSS shel_column_wires
-xcolwires9 bl_odd blb_odd VSS shel_column_wires
-xcolwires10 bl_even blb_even VSS shel_column_wires
-xcolwires11 bl_odd blb_odd VSS shel_column_wires
-xcolwires12 bl_even blb_even VSS shel_column_wires
-xcolwires13 bl_odd blb_odd VSS shel_column_wires
-xcolwires14 bl_even blb_even VSS shel_column_wires
-xcolwires15 bl_odd blb_odd VSS shel_column_wires
+* columns 2 to 15 carry only words a and b, which hold x there: their drivers write x
+* (both write-back inputs low) and search with 0 (bl low, blb held), so the x cells conduct
+
+xbldrv2 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl2 blb2 VDD VSS shel_bldrv
+xcolwires2 bl2 blb2 VSS shel_column_wires
+xbldrv3 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl3 blb3 VDD VSS shel_bldrv
+xcolwires3 bl3 blb3 VSS shel_column_wires
+xbldrv4 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl4 blb4 VDD VSS shel_bldrv
+xcolwires4 bl4 blb4 VSS shel_column_wires
+xbldrv5 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl5 blb5 VDD VSS shel_bldrv
+xcolwires5 bl5 blb5 VSS shel_column_wires
+xbldrv6 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl6 blb6 VDD VSS shel_bldrv
+xcolwires6 bl6 blb6 VSS shel_column_wires
+xbldrv7 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl7 blb7 VDD VSS shel_bldrv
+xcolwires7 bl7 blb7 VSS shel_column_wires
+xbldrv8 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl8 blb8 VDD VSS shel_bldrv
+xcolwires8 bl8 blb8 VSS shel_column_wires
+xbldrv9 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl9 blb9 VDD VSS shel_bldrv
+xcolwires9 bl9 blb9 VSS shel_column_wires
+xbldrv10 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl10 blb10 VDD VSS shel_bldrv
+xcolwires10 bl10 blb10 VSS shel_column_wires
+xbldrv11 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl11 blb11 VDD VSS shel_bldrv
+xcolwires11 bl11 blb11 VSS shel_column_wires
+xbldrv12 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl12 blb12 VDD VSS shel_bldrv
+xcolwires12 bl12 blb12 VSS shel_column_wires
+xbldrv13 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl13 blb13 VDD VSS shel_bldrv
+xcolwires13 bl13 blb13 VSS shel_column_wires
+xbldrv14 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl14 blb14 VDD VSS shel_bldrv
+xcolwires14 bl14 blb14 VSS shel_column_wires
+xbldrv15 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl15 blb15 VDD VSS shel_bldrv
+xcolwires15 bl15 blb15 VSS shel_column_wires
 
 * single-mismatch word a and matched word b
-xwldrv_a SEL_A WLEN VSS PRENG EVALG wl_a rl_a pren_a eval_a VDD VSS shel_wldrv
-xrow_a bl0 bl1 bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd
-+ blb0 blb1 blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd
+xwldrv_a SEL_A WLEN RLEN PRE EVALG wl_a rl_a pren_a eval_a VDD VSS shel_wldrv
+xrow_a bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl_a rl_a pren_a eval_a ml_a PRECHN SAE vref match_a VDD VSS shel_row
 xrowwires_a ml_a wl_a rl_a pren_a eval_a VSS shel_row_wires
 xmatchload_a match_a VSS VSS VDD VDD matchload_a sky130_fd_sc_hd__inv_1
-xwldrv_b SEL_B WLEN VSS PRENG EVALG wl_b rl_b pren_b eval_b VDD VSS shel_wldrv
-xrow_b bl0 bl1 bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd bl_even bl_odd
-+ blb0 blb1 blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd blb_even blb_odd
+xwldrv_b SEL_B WLEN RLEN PRE EVALG wl_b rl_b pren_b eval_b VDD VSS shel_wldrv
+xrow_b bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl_b rl_b pren_b eval_b ml_b PRECHN SAE vref match_b VDD VSS shel_row
 xrowwires_b ml_b wl_b rl_b pren_b eval_b VSS shel_row_wires
 xmatchload_b match_b VSS VSS VDD VDD matchload_b sky130_fd_sc_hd__inv_1
 
-* the other 14 words, reduced to their pair on columns 0 and 1 (x, then 0) with a precharged match line
-xwldrv_l SEL_L WLEN VSS PRENG EVALG wl_l rl_l pren_l eval_l VDD VSS shel_wldrv
+* the other 14 words, reduced to their pair on columns 0 and 1 (x, then 0) with a precharged
+* match line, written with word b
+xwldrv_l SEL_B WLEN RLEN PRE EVALG wl_l rl_l pren_l eval_l VDD VSS shel_wldrv
 xload0 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
 xload1 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
 xload2 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
@@ -116,9 +129,9 @@ xload13 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
 xvref vref VDD VSS shel_vref
 
 * trip search source on each match line, opened to 1e15 ohm for the search
-rforce_a xrow_a.ml force_a 1
+rforce_a ml_a force_a 1
 vforce_a force_a VSS 0
-rforce_b xrow_b.ml force_b 1
+rforce_b ml_b force_b 1
 vforce_b force_b VSS 0
 
 .control
@@ -162,16 +175,30 @@ set trip_b = "$&trip"
 echo "v_trip = $trip_a"
 echo "v_trip_match = $trip_b"
 
-* search
+* search: the run stops at the evaluate edge of the search cycle, places the sense clock
+* 3.0 ns after it, and resumes; EVAL and the lines are released by the timing block
+* before the sense clock, so the latches read isolated match lines
 alter rforce_a = 1e15
 alter rforce_b = 1e15
+alter vtsense dc = 1e6
 delete all
-save v(eval_a) v(xrow_a.ml) v(xrow_b.ml) v(match_a) v(match_b) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1)
-tran 50p 30n
-let trip_a = v(xrow_a.ml) * 0 + $trip_a
-let trip_b = v(xrow_a.ml) * 0 + $trip_b
+save v(eval_a) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1)
+let half = v(vdd)[0] / 2
+set half = "$&half"
+stop when time > 30n
+tran 50p 46n
+delete all
+stop when v(eval_a) > $half
+resume
+let evaluate = time[length(time) - 1]
+let sense = evaluate * 1e9 + 3.0 - 0.05
+alter vtsense dc = $&sense
+delete all
+resume
+let trip_a = v(ml_a) * 0 + $trip_a
+let trip_b = v(ml_a) * 0 + $trip_b
 set wr_singlescale
 set wr_vecnames
-wrdata mlsense.txt v(eval_a) v(xrow_a.ml) v(xrow_b.ml) v(match_a) v(match_b) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1) trip_a trip_b
+wrdata mlsense.txt v(eval_a) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1) trip_a trip_b
 .endc
 .end

@@ -27,9 +27,9 @@ proc mlsense::measure {wave vdd} {
     set trip_match [trip $wave trip_b]
     set evaluate [wave::must_cross $wave v(eval_a) [expr {$vdd / 2}] rise]
 
-    set fall [wave::must_cross $wave v(xrow_a.ml) [expr {$trip_miss - $fall_below}] fall $evaluate]
+    set fall [wave::must_cross $wave v(ml_a) [expr {$trip_miss - $fall_below}] fall $evaluate]
     set sense [expr {$evaluate + $sense_delay}]
-    set margin [expr {[wave::at $wave v(xrow_b.ml) $sense] - $trip_match}]
+    set margin [expr {[wave::at $wave v(ml_b) $sense] - $trip_match}]
 
     # a wrong or undecided output has no settling time
     set settle {}

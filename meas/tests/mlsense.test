@@ -3,7 +3,7 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] .. mlsense.tcl]
 
 set dir [makeDirectory mlsense_waves]
-set header "time v(eval_a) v(xrow_a.ml) v(xrow_b.ml) v(match_a) v(match_b) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1) trip_a trip_b"
+set header "time v(eval_a) v(ml_a) v(ml_b) v(match_a) v(match_b) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1) trip_a trip_b"
 
 # piecewise-linear signals sampled every 50 ps from 0 to 8 ns
 proc pwl_at {points t} {
@@ -86,7 +86,7 @@ test mlsense-5 "xor levels and the stored level at the evaluate edge" -body {
 
 test mlsense-6 "a line that never falls far enough fails" -body {
     figures [synthetic shallow [signals ml_miss {0 1.8 1.05e-9 1.8 2.05e-9 0.7 8e-9 0.7}]]
-} -returnCodes error -match glob -result "*v(xrow_a.ml) never falls through 0.65*"
+} -returnCodes error -match glob -result "*v(ml_a) never falls through 0.65*"
 
 test mlsense-7 "a wrong decision fails rather than giving a time" -body {
     figures [synthetic wrong [signals match_match {0 0 8e-9 0}]]

@@ -33,11 +33,20 @@ proc retention_meas::sample {wave node t} {
     return [wave::at $wave $node [expr {$t * 1e-9}]]
 }
 
+# an XOR node is read at the end of its search's evaluate window, just before EVALG falls
+proc retention_meas::evaluate_end {wave t vdd} {
+    set release [wave::must_cross $wave evalg [expr {$vdd / 2}] fall [expr {$t * 1e-9}]]
+    return [expr {($release - 50e-12) * 1e9}]
+}
+
 # errors by hold time, and the highest stored low and lowest stored high by hold time
 proc retention_meas::evaluate {wave checks vdd} {
     set result [dict create]
     foreach check $checks {
         lassign $check t node level hold kind
+        if {$kind eq "xor"} {
+            set t [evaluate_end $wave $t $vdd]
+        }
         set value [sample $wave $node $t]
         dict incr result errors,$hold 0
         switch -- $kind {

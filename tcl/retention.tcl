@@ -1,19 +1,20 @@
 #!/usr/bin/env tclsh
-# tclsh tcl/retention.tcl OUT: writes OUT.sp (sources and saved nodes of benches/retention.sp)
-# and OUT.expect (what meas/retention.tcl checks)
+# tclsh tcl/retention.tcl OUT: writes OUT.sp (clock, request, select, data and hold sources of
+# benches/retention.sp, and its saved nodes) and OUT.expect (what meas/retention.tcl checks)
 
 namespace eval retention {
     variable words 3
     variable trits 16
     variable period 10.0
     variable edge 0.1
-    # write-back word-line pulse, the shortest the cycle allows at the slow corner
-    variable pulse 3.5
-    # columns below this index rest at the precharge level, the others are held low
-    variable split 8
-    # hold times, counted from the end of the last write, and the output grid of the bench
+    # requests and data change this long before the CLK rise that registers them
+    variable lead 5.0
+    # select and data reach the drivers this long after the CLK rise
+    variable registered 0.4
+    # hold times, counted from the end of the last write-back
     variable holds {2000.0 5000.0}
-    variable grid 10.0
+    # match outputs are sampled this long after the CLK rise of their search
+    variable sample 9.7
     # internal nodes of a cell, by cell index within the pair
     variable sb1 {sb1_0 sb1_1}
     variable sb0 {sb0_0 sb0_1}
@@ -25,6 +26,10 @@ proc retention::trit {word column} {
     return [lindex {0 1 X} $word]
 }
 
+proc retention::code {trit} {
+    return [dict get {0 {1 0} 1 {0 1} X {1 1}} $trit]
+}
+
 proc retention::node {word column kind} {
     variable $kind
     set pair [expr {$column / 2}]
@@ -32,138 +37,124 @@ proc retention::node {word column kind} {
     return "xrow$word.xpair$pair.[lindex [set $kind] $cell]"
 }
 
-# piecewise-linear source from an initial level and a list of {time level} changes, time in
-# ns; a time written as Lnumber follows the evaluate edge, which moves by {late} of
-# benches/windows.sp
-proc retention::pwl {initial changes} {
-    variable edge
-    set points [list 0 [expr {$initial ? "{vdd}" : 0}]]
-    set previous $initial
-    foreach {t level} $changes {
-        if {$level == $previous} continue
-        lappend points [time_text $t 0] [expr {$previous ? "{vdd}" : 0}] \
-            [time_text $t $edge] [expr {$level ? "{vdd}" : 0}]
-        set previous $level
-    }
-    return "pwl([join $points { }])"
-}
-
-proc retention::time_text {t offset} {
-    if {[string index $t 0] eq "L"} {
-        return [format "{%.3fn+late}" [expr {[string range $t 1 end] + $offset}]]
-    }
-    return [format %.3fn [expr {$t + $offset}]]
-}
-
-proc retention::time_value {t} {
-    return [string trimleft $t L]
-}
-
-# times of one search cycle starting at t: precharge, compare, evaluate, sense, release
-proc retention::search_edges {t} {
-    return [dict create start $t precharge [expr {$t + 0.5}] compare [expr {$t + 0.9}] \
-        evaluate L[expr {$t + 2.0}] sense L[expr {$t + 5.0}] release L[expr {$t + 6.0}] \
-        sample [expr {$t + 15.0}]]
-}
-
+# CLK rises of the writes, by word, the one that ends the last write-back, and of each hold's
+# two searches (all-0 key, then all-1 key); the X word is written first and the all-0 word
+# last, so its stored lows are written beside the X cells of the other words
 proc retention::schedule {} {
     variable words
     variable period
     variable holds
-    variable grid
+    set writes {}
+    for {set w 0} {$w < $words} {incr w} {
+        lappend writes [expr {($words - $w) * $period}]
+    }
     set written [expr {($words + 1) * $period}]
     set searches {}
     foreach hold $holds {
-        # the first search senses on the output grid
-        set first [expr {ceil(($written + $hold + 5.0) / $grid) * $grid - 5.0}]
-        lappend searches [list $hold 0 [search_edges $first]]
-        lappend searches [list $hold 1 [search_edges [expr {$first + 2 * $grid}]]]
+        set first [expr {$written + $hold}]
+        lappend searches [list $hold 0 $first] [list $hold 1 [expr {$first + $period}]]
     }
-    return [list $written $searches]
+    return [list $writes $written $searches]
+}
+
+proc retention::level {value} {
+    return [expr {$value ? "{vdd}" : 0}]
+}
+
+# piecewise-linear source from an initial level and a list of {time level} changes in ns;
+# of two changes at one time the later in the list holds
+proc retention::pwl {initial changes} {
+    variable edge
+    set at [dict create]
+    foreach {t value} $changes { dict set at [format %.3f $t] $value }
+    set points [list 0 [level $initial]]
+    set previous $initial
+    foreach t [lsort -real [dict keys $at]] {
+        set value [dict get $at $t]
+        if {$value == $previous} continue
+        lappend points ${t}n [level $previous] [format %.3fn [expr {$t + $edge}]] [level $value]
+        set previous $value
+    }
+    return "pwl([join $points { }])"
+}
+
+# the source drives its net through a kit inverter, so it carries the complement
+proc retention::source {out net changes} {
+    set complement {}
+    foreach {t value} $changes { lappend complement $t [expr {!$value}] }
+    puts $out "v$net s_$net 0 [pwl 1 $complement]"
+    puts $out "x$net s_$net VSS VSS VDD VDD [string toupper $net] sky130_fd_sc_hd__inv_2"
 }
 
 proc retention::write_deck {path} {
     variable words
     variable trits
     variable period
-    variable pulse
-    variable split
-    lassign [schedule] written searches
-    set stop [expr {[dict get [lindex $searches end 2] sample] + 10.0}]
+    variable lead
+    variable registered
+    lassign [schedule] writes written searches
+    set stop [expr {[lindex $searches end 2] + $period + 1.0}]
 
-    # globals: writes, then holds broken by searches
-    set wlen {}
-    set wren_a {}
-    set wren_b {}
-    for {set w 0} {$w < $words} {incr w} {
-        set t [expr {($w + 1) * $period}]
-        lappend wren_a [expr {$t + 0.5}] 1 [expr {$t + $period + 0.2}] 0
-        lappend wlen [expr {$t + 3.2}] 1 [expr {$t + 3.2 + $pulse}] 0
+    # the clock runs for the writes and the searches only, and rests low while words hold
+    set rises [concat $writes $written]
+    foreach search $searches { lappend rises [lindex $search 2] }
+    lappend rises [expr {[lindex $searches 1 2] + $period}] [expr {[lindex $searches end 2] + $period}]
+    set clock {}
+    foreach t [lsort -real -unique $rises] {
+        lappend clock $t 1 [expr {$t + $period / 2}] 0
     }
-    set wren_b $wren_a
-    set blpre_a [list $written 1]
-    set blpre_b {}
-    lappend wren_b [expr {$written + 0.5}] 1
-    set srchen {}
-    set preng {}
-    set evalg {}
-    set prechn {}
-    set sae {}
-    set key_changes {}
+
+    set wr {}
+    foreach t $writes { lappend wr [expr {$t - $lead}] 1 [expr {$t - $lead + $period}] 0 }
+    set srch {}
+    set rest [list [expr {$written + $period / 2}] 1]
     foreach search $searches {
-        lassign $search hold key edges
-        dict with edges {
-            lappend blpre_a $compare 0 $release 1
-            lappend wren_b [expr {$start + 0.2}] 0 $release 1
-            lappend blpre_b $precharge 1 $compare 0
-            lappend srchen $compare 1 $release 0
-            lappend preng $precharge 1 $compare 0
-            lappend evalg $evaluate 1 $release 0
-            lappend prechn $precharge 1 $evaluate 0
-            lappend sae $sense 1 $release 0
-            lappend key_changes [list [expr {$start + 0.3}] $key $release]
-        }
+        set t [lindex $search 2]
+        lappend srch [expr {$t - $lead}] 1 [expr {$t - $lead + $period}] 0
+    }
+    foreach first [list [lindex $searches 0 2] [lindex $searches 2 2]] {
+        lappend rest [expr {$first - $lead}] 0 [expr {$first + 2 * $period + $period / 2}] 1
     }
 
     set out [open $path w]
     puts $out "* generated by tcl/retention.tcl, do not edit"
     puts $out ".param tstop=[format %.1fn $stop]"
-    foreach {name changes inverted} [list \
-            WLEN $wlen 0 WRENA $wren_a 0 WRENB $wren_b 0 BLPREA $blpre_a 0 BLPREB $blpre_b 0 \
-            SRCHEN $srchen 0 PRENG $preng 1 EVALG $evalg 0 PRECHN $prechn 1 SAE $sae 0] {
-        source_line $out $name $changes $inverted
-    }
+    puts $out "vclk s_clk 0 [pwl 0 $clock]"
+    puts $out "xclk1 s_clk VSS VSS VDD VDD b_clk sky130_fd_sc_hd__inv_2"
+    puts $out "xclk2 b_clk VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_8"
+    source $out wr $wr
+    source $out srch $srch
+    source $out rd {}
+    source $out rest $rest
+
     for {set w 0} {$w < $words} {incr w} {
-        set t [expr {($w + 1) * $period}]
-        source_line $out SEL$w [list [expr {$t + 0.3}] 1 [expr {$t + $period + 0.3}] 0] 0
+        set t [expr {[lindex $writes $w] + $registered}]
+        source $out sel$w [list $t 1 [expr {$t + $period}] 0]
     }
 
-    # data: the written trit, then 00 while a held-low column rests, then the search key
+    # data: the written trit, then the search keys
     for {set c 0} {$c < $trits} {incr c} {
         set d1 {}
         set d0 {}
         for {set w 0} {$w < $words} {incr w} {
-            set t [expr {($w + 1) * $period + 0.3}]
+            set t [expr {[lindex $writes $w] + $registered}]
             lassign [code [trit $w $c]] c1 c0
             lappend d1 $t $c1
             lappend d0 $t $c0
         }
-        set rest [expr {$c >= $split ? 0 : 1}]
-        lappend d1 [expr {$written + 0.3}] [expr {$rest}]
-        lappend d0 [expr {$written + 0.3}] [expr {$rest}]
-        foreach change $key_changes {
-            lassign $change t key release
+        foreach search $searches {
+            lassign $search hold_time key t
             lassign [code $key] c1 c0
-            lappend d1 $t $c1 $release $rest
-            lappend d0 $t $c0 $release $rest
+            lappend d1 [expr {$t + $registered}] $c1
+            lappend d0 [expr {$t + $registered}] $c0
         }
-        source_line $out D1_$c $d1 0
-        source_line $out D0_$c $d0 0
+        source $out d1_$c $d1
+        source $out d0_$c $d0
     }
 
-    set saved {}
+    set saved {v(evalg)}
     for {set w 0} {$w < $words} {incr w} {
-        lappend saved "v(MATCH$w)"
+        lappend saved "v(match$w)"
         for {set c 0} {$c < $trits} {incr c} {
             foreach kind {sb1 sb0 xor} { lappend saved "v([node $w $c $kind])" }
         }
@@ -174,57 +165,34 @@ proc retention::write_deck {path} {
     close $out
 }
 
-# levels are given as asserted (1) or not; the source drives the net through a kit
-# inverter, so it carries the complement of the net
-proc retention::source_line {out name changes active_low} {
-    set pairs {}
-    foreach {t level} $changes { lappend pairs [list $t $level] }
-    set complement {}
-    foreach pair [lsort -command retention::earlier $pairs] {
-        lassign $pair t level
-        lappend complement $t [expr {!($level ^ $active_low)}]
-    }
-    set net [string tolower $name]
-    puts $out "v$net s_$net 0 [pwl [expr {!$active_low}] $complement]"
-    puts $out "x$net s_$net VSS VSS VDD VDD $name sky130_fd_sc_hd__inv_2"
-}
-
-proc retention::earlier {a b} {
-    set ta [time_value [lindex $a 0]]
-    set tb [time_value [lindex $b 0]]
-    return [expr {$ta < $tb ? -1 : $ta > $tb ? 1 : 0}]
-}
-
-proc retention::code {trit} {
-    return [dict get {0 {1 0} 1 {0 1} X {1 1}} $trit]
-}
-
+# an xor check names its search's CLK rise, and the measurement reads the node at the end of
+# that search's evaluate window; match and stored checks name their own sample time
 proc retention::write_expect {path} {
     variable words
     variable trits
-    lassign [schedule] written searches
+    variable sample
+    variable lead
+    lassign [schedule] writes written searches
     set out [open $path w]
     puts $out "# generated by tcl/retention.tcl, do not edit"
     puts $out "# time_ns node level hold_ns kind"
     foreach search $searches {
-        lassign $search hold key edges
-        set sense [format %.1f [time_value [dict get $edges sense]]]
-        set sample [format %.1f [dict get $edges sample]]
-        set before [format %.1f [expr {[dict get $edges start] - 5.0}]]
+        lassign $search hold key t
+        set before [format %.1f [expr {$t - $lead}]]
         for {set w 0} {$w < $words} {incr w} {
             set match 1
             for {set c 0} {$c < $trits} {incr c} {
                 set trit [trit $w $c]
                 set hit [expr {$trit eq "X" || $trit == $key}]
                 if {!$hit} { set match 0 }
-                puts $out "$sense [node $w $c xor] [expr {!$hit}] $hold xor"
+                puts $out "[format %.1f $t] [node $w $c xor] [expr {!$hit}] $hold xor"
                 if {$key == 0} {
                     lassign [code $trit] c1 c0
                     puts $out "$before [node $w $c sb1] $c1 $hold stored"
                     puts $out "$before [node $w $c sb0] $c0 $hold stored"
                 }
             }
-            puts $out "$sample match$w $match $hold match"
+            puts $out "[format %.1f [expr {$t + $sample}]] match$w $match $hold match"
         }
     }
     close $out

@@ -12,12 +12,17 @@ proc write_file {name text} {
     return $path
 }
 
-# at 10 ns: a matched XOR at 0.1 V, a mismatched one at 1.7 V, one halfway at 0.9 V;
-# stored lows at 0.05 and 0.25 V, stored highs at 1.1 and 0.8 V
-set waves [write_file waves.txt " time x.xor0 x.xor1 x.xor2 match0 x.sb0 x.sb1 x.sb2 x.sb3
- 0 0 0 0 0 0 0 0 0
- 1e-8 0.1 1.7 0.9 1.8 0.05 0.25 1.1 0.8
- 2e-8 0.1 1.7 0.9 1.8 0.05 0.25 1.1 0.8
+# the search from 10 ns evaluates until EVALG falls from 13 ns (50 % at 13.05 ns): a matched
+# XOR at 0.1 V, a mismatched one at 1.7 V, one halfway at 0.9 V, and all three change after
+# the window; stored lows at 0.05 and 0.25 V, stored highs at 1.1 and 0.8 V
+set waves [write_file waves.txt " time evalg x.xor0 x.xor1 x.xor2 match0 x.sb0 x.sb1 x.sb2 x.sb3
+ 0 0 0 0 0 0 0 0 0 0
+ 1e-8 0 1.7 0.1 1.7 1.8 0.05 0.25 1.1 0.8
+ 1.1e-8 1.8 0.1 1.7 0.9 1.8 0.05 0.25 1.1 0.8
+ 1.3e-8 1.8 0.1 1.7 0.9 1.8 0.05 0.25 1.1 0.8
+ 1.31e-8 0 0.1 1.7 0.9 1.8 0.05 0.25 1.1 0.8
+ 1.4e-8 0 1.7 0.1 0.1 1.8 0.05 0.25 1.1 0.8
+ 2e-8 0 1.7 0.1 0.1 1.8 0.05 0.25 1.1 0.8
 "]
 
 set expect [write_file good.expect "# time_ns node level hold_ns kind
@@ -73,6 +78,15 @@ test retention-7 "an unknown kind fails" -body {
 test retention-8 "a node missing from the waveforms fails" -body {
     retention_meas::evaluate [wave::load $waves] {{10.0 x.xor9 0 2000.0 xor}} 1.8
 } -returnCodes error -match glob -result "*no signal x.xor9"
+
+test retention-10 "an XOR is read at the end of its evaluate window" -body {
+    set wave [wave::load $waves]
+    format %.3f [retention_meas::evaluate_end $wave 10.0 1.8]
+} -result 13.000
+
+test retention-11 "a search with no evaluate window fails" -body {
+    retention_meas::evaluate [wave::load $waves] {{15.0 x.xor0 0 2000.0 xor}} 1.8
+} -returnCodes error -match glob -result "*evalg*"
 
 test retention-9 "a missing expect file fails" -body {
     retention_meas::read_expect [file join $dir absent.expect]

@@ -1,4 +1,4 @@
-shel energy: searches with every word missing by one trit
+shel energy: searches with every word missing by one trit, with and without X cells
 
 .include $ROOT/spice/shel_wires.sp
 .include $ROOT/spice/shel_row.sp
@@ -36,43 +36,15 @@ xmatchload13 MATCH13 VSS VSS VDD VDD matchload13 sky130_fd_sc_hd__inv_1
 xmatchload14 MATCH14 VSS VSS VDD VDD matchload14 sky130_fd_sc_hd__inv_1
 xmatchload15 MATCH15 VSS VSS VDD VDD matchload15 sky130_fd_sc_hd__inv_1
 
-* X-cell probe: cell 0 of a pair holds X and column 0 is searched with 0 (BL low, BLB held),
-* so the probe driver's supply carries the X-cell current during compare
-vprobe vddp 0 {vdd}
-xprobedrv pd1 pd0 VSS VSS pblpre psrchen pwren VSS VSS pbl0 pblb0 vddp VSS shel_bldrv
-xprobeidle VSS VSS VSS VSS pblpre VSS VSS VSS VSS pbl1 pblb1 VDD VSS shel_bldrv
-xprobepair pbl0 pblb0 pbl1 pblb1 pwl VSS VDD VSS pml VDD VSS shel_pair
-xprobecol pbl0 pblb0 VSS shel_column_wires
-cprobeml pml VSS 16f
-* write X (both lines high) from 2 ns to 8 ns, precharge to 12 ns, compare from 12 ns to 30 ns
-vpd1 spd1 0 pwl(0 {vdd} 1.9n {vdd} 2n 0)
-xpd1 spd1 VSS VSS VDD VDD pd1 sky130_fd_sc_hd__inv_2
-vpd0 spd0 0 pwl(0 {vdd} 1.9n {vdd} 2n 0 8.5n 0 8.6n {vdd})
-xpd0 spd0 VSS VSS VDD VDD pd0 sky130_fd_sc_hd__inv_2
-vpwren spwren 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 8n 0 8.1n {vdd})
-xpwren spwren VSS VSS VDD VDD pwren sky130_fd_sc_hd__inv_2
-vpwl spwl 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 7.5n 0 7.6n {vdd})
-xpwl spwl VSS VSS VDD VDD pwl sky130_fd_sc_hd__inv_2
-vpblpre spblpre 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0 12n 0 12.1n {vdd})
-xpblpre spblpre VSS VSS VDD VDD pblpre sky130_fd_sc_hd__inv_2
-vpsrchen spsrchen 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd})
-xpsrchen spsrchen VSS VSS VDD VDD psrchen sky130_fd_sc_hd__inv_2
-
-* column-sense probe: one column sense on its own supply, inputs resting at the precharge level
-vsense vdds 0 {vdd}
-xsensedrv0 VSS VSS VSS VSS VDD VSS VSS VSS VSS sbl0 sblb0 VDD VSS shel_bldrv
-xsense0 sbl0 sblb0 VSS sq1_0 sq0_0 swb1_0 swb0_0 vdds VSS shel_colsense
-xsensecol0 sbl0 sblb0 VSS shel_column_wires
-
 * the supply current is integrated over the simulator's own time points
 .tran 0.05n {tstop} 0 1n
 
 .control
 set num_threads=1
-save i(vmacro) i(vprobe) i(vsense) v(clk) v(match0) v(match5) v(match15)
+save i(vmacro) v(clk) v(match0) v(match5) v(match15)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata energy.txt i(vmacro) i(vprobe) i(vsense) v(clk) v(match0) v(match5) v(match15)
+wrdata energy.txt i(vmacro) v(clk) v(match0) v(match5) v(match15)
 .endc
 .end

@@ -3,13 +3,7 @@
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] .. tcl stimulus.tcl]
 
-namespace eval energy {
-    # probe windows of benches/energy.sp, in s
-    variable x_window {20e-9 28e-9}
-    variable sense_window {150e-9 190e-9}
-    # the bench probes one column sense; the macro has 16
-    variable columns 16
-}
+namespace eval energy {}
 
 # searches of the expected results, grouped into runs of consecutive operations, each
 # search as {cycle start, its checks}
@@ -87,10 +81,11 @@ if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
         }
         lassign [lindex $runs 0 end] start checks
         lassign [lindex $runs end end] start_nox checks_nox
-        wave::figure e_search_pj [expr {[energy::search_energy $wave vmacro $start $vdd] * 1e12}]
-        wave::figure e_search_nox_pj [expr {[energy::search_energy $wave vmacro $start_nox $vdd] * 1e12}]
-        wave::figure i_x_ua [expr {[energy::mean_current $wave vprobe $energy::x_window] * 1e6}]
-        wave::figure i_colsense_ua [expr {$energy::columns * [energy::mean_current $wave vsense $energy::sense_window] * 1e6}]
+        set with_x [energy::search_energy $wave vmacro $start $vdd]
+        set without_x [energy::search_energy $wave vmacro $start_nox $vdd]
+        wave::figure e_search_pj [expr {$with_x * 1e12}]
+        wave::figure e_search_nox_pj [expr {$without_x * 1e12}]
+        wave::figure e_x_cells_pj [expr {($with_x - $without_x) * 1e12}]
         wave::figure search_errors [expr {[energy::search_errors $wave $checks $vdd] + [energy::search_errors $wave $checks_nox $vdd]}] %d
     } message]} {
         puts stderr "energy: $message"

@@ -1,128 +1,144 @@
 #!/usr/bin/env tclsh
-# tclsh meas/read.tcl [WAVES]: read time, false-trip time and stored high of the read bench
+# tclsh meas/read.tcl [WAVES]
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval read_meas {
-    # falling line and the line that must stay high, for word 0 of each column
-    variable lines {{v(bl0) v(blb0)} {v(blb1) v(bl1)}}
-    variable latched {v(q1_0) 1 v(q0_0) 0 v(q1_1) 0 v(q0_1) 1}
-    variable stored {v(xword0.sb1_0) v(xword0.sb0_1)}
-}
-
-# every crossing of level in one direction, in order
-proc read_meas::crossings {wave name level direction} {
-    set times {}
-    set from -1e30
-    while {[set at [wave::cross $wave $name $level $direction $from]] ne ""} {
-        lappend times $at
-        set from [expr {$at + 1e-15}]
+    # per column: the line that falls, the one that must stay, the column reference, the
+    # latched outputs and their levels, the stored high and low of word 0
+    variable columns {
+        {fall v(bl0) stay v(blb0) reference v(xcolsense0.ref) latched {v(q1_0) 1 v(q0_0) 0}
+            high v(xrow0.xpair0.sb1_0) low v(xrow0.xpair0.sb0_0)}
+        {fall v(blb1) stay v(bl1) reference v(xcolsense1.ref) latched {v(q1_1) 0 v(q0_1) 1}
+            high v(xrow0.xpair0.sb0_1) low v(xrow0.xpair0.sb1_1)}
     }
-    return $times
+    # word 0 is refreshed in the third cycle and read in the fifth, from CLK rises every 10 ns
+    variable refresh_cycle 3
+    variable read_cycle 5
+    variable period 10e-9
+    variable limits [file join [file dirname [info script]] .. signoff shel.toml]
 }
 
-# the replica inverter's output crosses half supply as its input ramp passes the trip
-proc read_meas::trip {wave vdd} {
-    set at [wave::must_cross $wave v(xtrip.s1) [expr {$vdd / 2}] rise]
-    return [wave::at $wave v(ramp) $at]
+# the column latch's offset bound, in V: the max of the colsense_offset row, which holds the
+# mean plus three standard deviations of its mismatch samples
+proc read_meas::offset {path} {
+    if {![file readable $path]} {
+        error "$path: no configuration"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text $start end]
+        set next [string first "\[\[" $rest 2]
+        if {$next > 0} { set rest [string range $rest 0 [expr {$next - 1}]] }
+        if {[regexp {\nname\s*=\s*"colsense_offset"} $rest]
+                && [regexp {\nmax\s*=\s*([0-9.eE+-]+)} $rest -> bound]} {
+            return [expr {$bound * 1e-3}]
+        }
+    }
+    error "$path: no colsense_offset row with a max"
 }
 
-proc read_meas::measure {wave vdd} {
-    variable lines
-    variable latched
-    variable stored
+# a wave with one more signal, the difference of two others
+proc read_meas::with_difference {wave name a b} {
+    set difference {}
+    foreach x [wave::signal $wave $a] y [wave::signal $wave $b] {
+        lappend difference [expr {$x - $y}]
+    }
+    dict set wave signal $name $difference
+    return $wave
+}
 
-    set trip [trip $wave $vdd]
+# lowest value of a signal from t0 to t1, both inside the record
+proc read_meas::lowest {wave name t0 t1} {
+    set values [list [wave::at $wave $name $t0] [wave::at $wave $name $t1]]
+    foreach t [dict get $wave time] v [wave::signal $wave $name] {
+        if {$t > $t0 && $t < $t1} { lappend values $v }
+    }
+    return [wave::worst $values min]
+}
+
+proc read_meas::measure {wave vdd offset} {
+    variable columns
+    variable refresh_cycle
+    variable read_cycle
+    variable period
+
     set half [expr {$vdd / 2}]
-    set rises [crossings $wave v(rl0) $half rise]
-    set falls [crossings $wave v(rl0) $half fall]
-    if {[llength $rises] != 2 || [llength $falls] < 1} {
-        error "[dict get $wave path]: [llength $rises] reads of word 0, not 2"
+    set read_start [expr {$read_cycle * $period}]
+    set rl [wave::must_cross $wave v(rl0) $half rise $read_start]
+    if {$rl > $read_start + $period} {
+        error "[dict get $wave path]: the read line does not rise in the read cycle"
     }
-    lassign $rises held_start timed_start
-    set held_end [lindex $falls 0]
-    if {$held_end < $held_start || $held_end > $timed_start} {
-        error "[dict get $wave path]: the held read line does not fall before the timed read"
-    }
+    set decide [wave::must_cross $wave v(rdlat) $half rise $rl]
+    set refresh_start [expr {$refresh_cycle * $period}]
+    set writeback [wave::must_cross $wave v(wben) $half rise $refresh_start]
+    set closed [wave::must_cross $wave v(wl0) $half fall $writeback]
 
-    # held read: both crossings while the read line is high, and the lowest opposite line
     set reads {}
-    set falses {}
-    set floors {}
-    foreach pair $lines {
-        lassign $pair true opposite
-        set at [wave::cross $wave $true $trip fall $held_start]
-        if {$at eq "" || $at > $held_end} {
-            error "[dict get $wave path]: $true does not reach the trip of [format %.3f $trip] V while the read line is high"
-        }
-        lappend reads [expr {$at - $held_start}]
-        set at [wave::cross $wave $opposite $trip fall $held_start]
-        if {$at ne "" && $at < $held_end} {
-            lappend falses [expr {$at - $held_start}]
-        }
-        lappend floors [wave::at $wave $opposite $held_end]
-    }
-
-    # timed read: both lines at the capture edge, and the latched trits
-    set capture [wave::must_cross $wave v(rdlat) $half fall $timed_start]
-    set true_levels {}
-    set opposite_levels {}
-    foreach pair $lines {
-        lassign $pair true opposite
-        lappend true_levels [wave::at $wave $true $capture]
-        lappend opposite_levels [wave::at $wave $opposite $capture]
-    }
-    set errors 0
-    set check [expr {$capture + 1e-9}]
-    dict for {name level} $latched {
-        if {[wave::logic [wave::at $wave $name $check] $vdd] ne $level} { incr errors }
-    }
-
-    # stored high of word 0 just after its write-back pulse
-    set written [wave::must_cross $wave v(wl0) $half fall]
+    set margins {}
+    set trips {}
     set highs {}
-    foreach name $stored {
-        lappend highs [wave::at $wave $name [expr {$written + 0.2e-9}]]
+    set lows {}
+    set drops {}
+    set errors 0
+    foreach column $columns {
+        dict with column {}
+
+        # falling line to the reference less the offset, and the line that stays above the
+        # reference plus the offset until the latch decides
+        set wave [with_difference $wave fall-reference $fall $reference]
+        set at [wave::cross $wave fall-reference [expr {-$offset}] fall $rl]
+        if {$at eq "" || $at > $decide} {
+            error "[dict get $wave path]: $fall does not reach its reference less [format %.0f [expr {$offset * 1e3}]] mV before the latch decides"
+        }
+        lappend reads [expr {$at - $rl}]
+        lappend trips [expr {[wave::at $wave $reference $at] - $offset}]
+        set wave [with_difference $wave stay-reference $stay $reference]
+        lappend margins [expr {[lowest $wave stay-reference $rl $decide] - $offset}]
+
+        dict for {name level} $latched {
+            if {[wave::logic [wave::at $wave $name [expr {$decide + 1e-9}]] $vdd] ne $level} {
+                incr errors
+            }
+        }
+
+        # what the refresh left: the high line at the close of the write-back, and the
+        # stored levels once the word line is shut, the high one read with the read line up
+        lappend drops [expr {$vdd - [wave::at $wave $fall [expr {$closed - 50e-12}]]}]
+        lappend highs [wave::at $wave $high [expr {$rl + 0.3e-9}]]
+        lappend lows [wave::at $wave $low [expr {$closed + 0.5e-9}]]
     }
 
-    set result [dict create \
-        trip $trip \
+    return [dict create \
         t_read [wave::worst $reads max] \
-        held [expr {$held_end - $held_start}] \
-        opposite_margin [expr {[wave::worst $floors min] - $trip}] \
-        t_rdlat [expr {$capture - $timed_start}] \
-        v_true [wave::worst $true_levels max] \
-        v_opposite [wave::worst $opposite_levels min] \
+        margin [wave::worst $margins min] \
+        trip [wave::worst $trips min] \
+        t_decide [expr {$decide - $rl}] \
         errors $errors \
-        v_high [wave::worst $highs min]]
-    if {[llength $falses] > 0} {
-        dict set result t_false [wave::worst $falses min]
-    }
-    return $result
+        high [wave::worst $highs min] \
+        low [wave::worst $lows max] \
+        drop [wave::worst $drops max]]
 }
 
-# the false-trip time is printed only where the opposite line reached the trip, and
-# otherwise the time for which it held above it
 proc read_meas::report {result} {
     wave::figure t_read_ns [expr {[dict get $result t_read] * 1e9}]
-    if {[dict exists $result t_false]} {
-        wave::figure t_false_ns [expr {[dict get $result t_false] * 1e9}]
-    } else {
-        wave::figure t_false_beyond_ns [expr {[dict get $result held] * 1e9}]
-    }
-    wave::figure v_opposite_margin_mv [expr {[dict get $result opposite_margin] * 1e3}]
-    wave::figure t_rdlat_ns [expr {[dict get $result t_rdlat] * 1e9}]
+    wave::figure v_opposite_margin_mv [expr {[dict get $result margin] * 1e3}]
     wave::figure v_trip [dict get $result trip]
-    wave::figure v_true_at_rdlat [dict get $result v_true]
-    wave::figure v_opposite_at_rdlat [dict get $result v_opposite]
-    wave::figure v_high [dict get $result v_high]
-    wave::figure read_errors [dict get $result errors]
+    wave::figure t_rdlat_ns [expr {[dict get $result t_decide] * 1e9}]
+    wave::figure v_high [dict get $result high]
+    wave::figure v_low_mv [expr {[dict get $result low] * 1e3}]
+    wave::figure v_writeback_drop_mv [expr {[dict get $result drop] * 1e3}]
+    wave::figure read_errors [dict get $result errors] %d
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "read.tcl"} {
     if {[catch {
         lassign $argv waves
         if {$waves eq ""} { set waves [file join [wave::run_dir] read.txt] }
-        read_meas::report [read_meas::measure [wave::load $waves] [wave::vdd]]
+        set offset [read_meas::offset $read_meas::limits]
+        read_meas::report [read_meas::measure [wave::load $waves] [wave::vdd] $offset]
     } message]} {
         puts stderr "read: $message"
         exit 1

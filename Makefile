@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CASES    := routing onemiss
 STIMULI  := $(CASES:%=build/stim/%.sp) build/stim/retention.sp
 
-.PHONY: all netlist stim test main bench signoff pending clean
+.PHONY: all netlist stim test main bench devices signoff pending clean
 
 all: netlist stim
 
@@ -41,6 +41,25 @@ main: all
 # one bench at one corner, e.g. make bench BENCH=read CORNER=ss_n40C_1v62
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# stored levels and currents of the cell through the bit-line driver at every corner, outside CI
+CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98 sf_85C_1v62 fs_85C_1v62
+DEVICE_FIGURES := v_write v_refresh v_precharge i_read_write_ua i_read_ua i_x_ua \
+    v_stored_low_mv v_low_line_mv v_high_sag_mv c_node_ff leak_pa_per_ff
+devices: netlist
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) devices --corner $$corner -j 1 | grep "^devices $$corner:" || exit 1; \
+	done | awk -v names="$(DEVICE_FIGURES)" ' \
+	    BEGIN { n = split(names, name, " "); line = "corner"; \
+	            for (i = 1; i <= n; i++) line = line " " name[i]; print line } \
+	    { corner = $$2; sub(":", "", corner); delete value; \
+	      for (i = 3; i <= NF; i++) { field = $$i; sub(",", "", field); \
+	          if (split(field, pair, "=") == 2) value[pair[1]] = pair[2] } \
+	      line = corner; \
+	      for (i = 1; i <= n; i++) { \
+	          if (!(name[i] in value)) { print corner ": no " name[i] > "/dev/stderr"; exit 1 } \
+	          line = line " " value[name[i]] } \
+	      print line }' | column -t
 
 signoff: all
 	signoff run $(CONFIG)

@@ -17,8 +17,8 @@ C {iopin.sym} -400 -240 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {cell 0} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=Mw1_0
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,10 +34,10 @@ C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=WL}
 C {lab_pin.sym} 20 -600 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=BL0}
 C {lab_pin.sym} 20 -570 0 0 {name=l4 lab=sb1_0}
-T {long channel for a low threshold at ss} 60 -610 0 0 0.2 0.2 {}
+T {wide and short: most read current per line capacitance after a 3.5 ns write-back at ss} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=Mw0_0
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,12 +56,12 @@ C {lab_pin.sym} 320 -570 0 0 {name=l8 lab=sb0_0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -450 0 0 {name=Cs1_0 model=cap_mim_m3_1 W=1.9 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -480 0 0 {name=l9 lab=sb1_0}
 C {lab_pin.sym} 0 -420 0 0 {name=l10 lab=VSS}
-T {mim storage about twice the tc gate, so a falling line pulls a stored high down by about 80 mv} 60 -460 0 0 0.2 0.2 {}
+T {holds the stored level against the word-line fall and the tc channel} 60 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -450 0 0 {name=Cs0_0 model=cap_mim_m3_1 W=1.9 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -480 0 0 {name=l11 lab=sb0_0}
 C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mc1_0
-W=1
+W=1.8
 L=1
 nf=1
 mult=1
@@ -78,9 +78,9 @@ C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=sb1_0}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 -330 0 0 {name=l15 lab=BL0}
 C {lab_pin.sym} 20 -270 0 0 {name=l16 lab=xor_0}
-T {long tc for a low threshold, x-cell current about 4 ua at tt} 60 -310 0 0 0.2 0.2 {}
+T {long for a low threshold at ss -40 c: 6.5 ua read there, 20 ua x cell at tt} 60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mc0_0
-W=1
+W=1.8
 L=1
 nf=1
 mult=1
@@ -134,6 +134,7 @@ C {lab_pin.sym} 280 -150 0 0 {name=l25 lab=RL}
 C {lab_pin.sym} 320 -150 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 320 -180 0 0 {name=l27 lab=xor_0}
 C {lab_pin.sym} 320 -120 0 0 {name=l28 lab=VSS}
+T {sinks the tc read current with the xor node near 0 v} 360 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mm_0
 W=0.42
 L=0.15
@@ -155,8 +156,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l32 lab=ne}
 T {minimum device, highest threshold for the matched xor} 60 -10 0 0 0.2 0.2 {}
 T {cell 1} 900 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=Mw1_1
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,8 +174,8 @@ C {lab_pin.sym} 920 -600 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 920 -630 0 0 {name=l35 lab=BL1}
 C {lab_pin.sym} 920 -570 0 0 {name=l36 lab=sb1_1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=Mw0_1
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,7 +198,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -450 0 0 {name=Cs0_1 model=cap_mim_m3_1 W
 C {lab_pin.sym} 1200 -480 0 0 {name=l43 lab=sb0_1}
 C {lab_pin.sym} 1200 -420 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mc1_1
-W=1
+W=1.8
 L=1
 nf=1
 mult=1
@@ -215,7 +216,7 @@ C {lab_pin.sym} 920 -300 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 920 -330 0 0 {name=l47 lab=BL1}
 C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=xor_1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mc0_1
-W=1
+W=1.8
 L=1
 nf=1
 mult=1

@@ -18,26 +18,26 @@ namespace eval read_meas {
     variable limits [file join [file dirname [info script]] .. signoff shel.toml]
 }
 
-# the column latch's offset bound, in V: the max of the colsense_offset row, which holds the
-# mean plus three standard deviations of its mismatch samples
-proc read_meas::offset {path} {
+# a bound of the column latch's offset, in V: the max of an own row, which holds the mean
+# plus three standard deviations of its mismatch samples (colsense_offset below the
+# reference, colsense_offset_rise above it)
+proc read_meas::offset {path {row colsense_offset}} {
     if {![file readable $path]} {
         error "$path: no configuration"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
-        set start [lindex $block 1]
-        set rest [string range $text $start end]
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
+        set rest [string range $text [lindex $block 1] end]
         set next [string first "\[\[" $rest 2]
         if {$next > 0} { set rest [string range $rest 0 [expr {$next - 1}]] }
-        if {[regexp {\nname\s*=\s*"colsense_offset"} $rest]
+        if {[regexp "\nname\\s*=\\s*\"$row\"" $rest]
                 && [regexp {\nmax\s*=\s*([0-9.eE+-]+)} $rest -> bound]} {
             return [expr {$bound * 1e-3}]
         }
     }
-    error "$path: no colsense_offset row with a max"
+    error "$path: no $row row with a max"
 }
 
 # a wave with one more signal, the difference of two others
@@ -59,7 +59,7 @@ proc read_meas::lowest {wave name t0 t1} {
     return [wave::worst $values min]
 }
 
-proc read_meas::measure {wave vdd offset} {
+proc read_meas::measure {wave vdd offset offset_rise} {
     variable columns
     variable refresh_cycle
     variable read_cycle
@@ -96,7 +96,7 @@ proc read_meas::measure {wave vdd offset} {
         lappend reads [expr {$at - $rl}]
         lappend trips [expr {[wave::at $wave $reference $at] - $offset}]
         set wave [with_difference $wave stay-reference $stay $reference]
-        lappend margins [expr {[lowest $wave stay-reference $rl $decide] - $offset}]
+        lappend margins [expr {[lowest $wave stay-reference $rl $decide] - $offset_rise}]
 
         dict for {name level} $latched {
             if {[wave::logic [wave::at $wave $name [expr {$decide + 1e-9}]] $vdd] ne $level} {
@@ -137,8 +137,9 @@ if {[info exists argv0] && [file tail $argv0] eq "read.tcl"} {
     if {[catch {
         lassign $argv waves
         if {$waves eq ""} { set waves [file join [wave::run_dir] read.txt] }
-        set offset [read_meas::offset $read_meas::limits]
-        read_meas::report [read_meas::measure [wave::load $waves] [wave::vdd] $offset]
+        set offset [read_meas::offset $read_meas::limits colsense_offset]
+        set offset_rise [read_meas::offset $read_meas::limits colsense_offset_rise]
+        read_meas::report [read_meas::measure [wave::load $waves] [wave::vdd] $offset $offset_rise]
     } message]} {
         puts stderr "read: $message"
         exit 1

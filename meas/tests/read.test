@@ -56,7 +56,7 @@ proc read_waves {name changes} {
 }
 
 proc measure {name {changes {}}} {
-    read_meas::measure [wave::load [read_waves $name $changes]] 1.8 0.04
+    read_meas::measure [wave::load [read_waves $name $changes]] 1.8 0.04 0.02
 }
 
 proc ns {result key} { format %.3f [expr {[dict get $result $key] * 1e9}] }
@@ -71,17 +71,17 @@ test read-2 "the same worst read time with the slopes in the other columns" -bod
 } -result 1.400
 
 test read-3 "a larger offset gives a later read" -body {
-    set result [read_meas::measure [wave::load [read_waves larger.txt {}]] 1.8 0.08]
+    set result [read_meas::measure [wave::load [read_waves larger.txt {}]] 1.8 0.08 0.02]
     ns $result t_read
 } -result 1.800
 
-test read-4 "opposite line margin above the reference plus the offset, the lower line" -body {
+test read-4 "opposite line margin above the reference plus the rise offset, the lower line" -body {
     mv [measure margin.txt] margin
-} -result 30.0
+} -result 50.0
 
 test read-5 "the same margin with the dip on the other column" -body {
     mv [measure dip.txt {v(blb0) {0 1.2} v(bl1) {0 1.2 51.1 1.2 53 1.17 54.1 1.2}}] margin
-} -result 30.0
+} -result 50.0
 
 test read-6 "decision level and latch delay" -body {
     set result [measure level.txt]
@@ -108,10 +108,10 @@ test read-10 "no read in the read cycle fails" -body {
 test read-11 "the offset bound comes from the colsense_offset row" -body {
     set path [file join $dir limits.toml]
     set channel [open $path w]
-    puts $channel "\[\[spec\]\]\nname = \"read_time\"\nmax = 3.0\n\n\[\[spec\]\]\nname = \"colsense_offset\"\nfigure = \"colsense.offset_mv\"\nmax = 35\n"
+    puts $channel "\[\[spec\]\]\nname = \"read_time\"\nmax = 3.0\n\n\[\[spec\]\]\nname = \"colsense_offset\"\nfigure = \"colsense.offset_mv\"\nmax = 35\n\n\[\[spec\]\]\nname = \"colsense_offset_rise\"\nmax = 45\n"
     close $channel
-    format %.3f [read_meas::offset $path]
-} -result 0.035
+    list [format %.3f [read_meas::offset $path]] [format %.3f [read_meas::offset $path colsense_offset_rise]]
+} -result {0.035 0.045}
 
 test read-12 "a configuration without the row fails" -body {
     set path [file join $dir norow.toml]
@@ -128,7 +128,7 @@ test read-13 "a missing waveform fails" -body {
 test read-14 "a missing reference fails" -body {
     set wave [wave::load [read_waves noref.txt {}]]
     dict unset wave signal v(xcolsense1.ref)
-    read_meas::measure $wave 1.8 0.04
+    read_meas::measure $wave 1.8 0.04 0.02
 } -returnCodes error -match glob -result "*no signal v(xcolsense1.ref)"
 
 cleanupTests

@@ -44,24 +44,34 @@ cycle begins by discharging every line (DIS) from the guard, once every word lin
 start a read above the precharge level.
 
 ### Cell sizes
-Tw is 2/0.15 um and Tc 1/0.5 um. Tc draws about 4.5 uA at the level above at ss -40 C with
-its drain at the precharge level, and an X cell draws about 20 uA at tt (two Tc in series,
-gates at the 1.08 V written there). The X-cell budget of 40 uA ns at tt then allows a hold
-of about 2 ns from compare start to release. Leakage of the 2/0.15 um access device at
-ff 85 C is about 110 pA, against the 1.6 nA that a 16 fF node may lose in 2 us.
+Tw is 2/0.15 um and Tc 1.8/1.0 um. A longer Tc reads better at ss for the same X-cell
+current, because its threshold is lower there: at the level a 3.5 ns write-back leaves at
+ss -40 C 1.62 V it reads 6.5 uA against 3.7 uA for 1/0.5 um, and an X cell draws 19.6 uA at tt
+(`make devices`, schematic). Read current per unit of bit-line capacitance after that
+write-back is flat for Tw from 1.5 to 2.5 um wide and best at 2 um; a 1 um Tw loses a third of
+it. The X-cell budget of 40 uA ns at tt then allows a hold of about 2 ns from compare start to
+release. Leakage into a stored low at ff 85 C 1.98 V is about 3.6 pA per fF of storage node,
+against the 100 pA per fF that retention allows.
 
 ### Column sense
-Each line has a clocked latch (an nMOS-input latch of the StrongARM kind, lvt input pair)
-against a column reference instead of an inverter. The reference is a replica line with the
-same nMOS pull-up and discharge devices, into a capacitance per unit width equal to the bit
-line's, so that it tracks the precharge level and its slow subthreshold tail at every corner.
-A MIM capacitor from BLPRE couples it down by about 0.07 VDD (113 mV at 1.62 V) when the
-precharge ends. A line must then fall by that step plus the latch offset, about 150 mV,
-instead of the 250 mV to the first inverter's trip. The column latch decides on the rising
-edge of RDLAT and holds its outputs while RDLAT is high, which lasts until the next read or
-write resets it, so no output latch is needed. `read_time` is measured to the reference less
-the latch offset at the mean plus three standard deviations of 20 mismatch samples of the
-latch alone, which an own row holds.
+Each line has a clocked latch of the StrongARM kind (lvt input pair 6/0.3 um, lvt tail and
+cross-coupled nMOS, an equaliser across the internal nodes) against a column reference
+instead of an inverter. The reference is a replica line with lvt pull-up and discharge
+devices twice the line's, into a MIM capacitance twice the line's, so that it tracks the
+precharge level and its slow subthreshold tail at every corner, with the kickback of its two
+latches matching a line's one. A MIM capacitor from BLPRE couples it down by about 0.05 VDD
+when the precharge ends. A line must then fall by that step plus the latch offset, under
+120 mV, instead of the 250 mV to the first inverter's trip. The column latch decides on the
+rising edge of RDLAT and holds its outputs while RDLAT is high, which lasts until the next
+read or write resets it, so no output latch is needed. `read_time` is measured to the
+reference less the latch offset bound of the own row `colsense_offset` (25 mV, the mean plus
+three standard deviations of 20 mismatch samples of the latch alone), and the opposite
+line's margin to the reference plus the bound of `colsense_offset_rise` (35 mV); the read
+measurement takes both bounds from `signoff/shel.toml`.
+
+The bit line carries about 87 fF at tt (93 fF at ss): 20 fF of estimated wire, 41.5 fF from
+the 16 cells, 5.1 fF of latch input, 6.4 fF of pull-up and discharge and about 14 fF from the
+other driver devices.
 
 ### Read clamp
 In a read the unselected words keep their XOR precharge on, and only the selected word's
@@ -145,6 +155,28 @@ ngspice run of one block. None comes from the model or an extracted layout.
 | CI | the whole-macro runs at tt, ss and sf and the energy run were killed by the kernel in the first whole sign-off run | each macro run holds about 5.3 GB (about 650 kB a kit device in ngspice), and eight parallel runs exhausted 24 GB | `signoff run -j 4` in CI, and the energy bench probes one column sense instead of 16 |
 | benches | a 16-row netlist took minutes to start, and the macro ran at 7 minutes for 60 ns | ngspice's expansion of the kit's device subcircuits grows faster than the device count, and the default sparse solver dominated | `skywaterpdk` at start-up and the KLU solver, about three times faster |
 | retention bench | a 16-row retention run took over 9 minutes | device count | three rows (all 0, all 1, all X), the stored high beside 15 X words is left to the read bench |
+
+
+### Transistor-level column
+
+Figures are from the schematic with estimated wire loads, from a column bench of 16 words
+with its enables from kit-buffered sources on the cycle edges, or from the offset and device
+benches where the row says so.
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| shel_colsense | a latch kept its last decision (internal nodes at 1.09 and 1.27 V, 16.5 mV offset) | only the outputs were reset, so the internal nodes held charge | an equaliser across the internal nodes |
+| shel_colsense | a decision took 1.1 to 1.3 ns at ss -40 C | the input common mode there is about 0.7 V | lvt tail and cross-coupled nMOS, a 6/0.3 um input pair and the smallest pMOS: 0.37 to 0.45 ns |
+| shel_colsense | offset 37 mV at ff (offset bench, 20 samples) | a 4/0.3 um input pair | 6/0.3 um, 20.6 mV at fs, the worst corner |
+| shel_colsense | the reference led the line by about 55 mV at ff | a 0.2 ns precharge does not reach the subthreshold tail, and the line's junction capacitance grows at low voltage where the MIM does not | a 6 um line pull-up and a reference 10 % heavy, which costs 6 to 8 mV of trip above the reference through kickback, held by `colsense_offset_rise` |
+| colsense bench | a false 21.7 mV offset at ff | leakage through a 1 Mohm forcing resistor moved the line | 100 kohm, and the line's own level taken as the trip |
+| colsense bench | the latch never decided at ss | inv_2 source buffers left the reference at 0.60 V | inv_4 buffers; the latch needs its reference above about 0.65 V at ss |
+| shel_bldrv | a code-0 line misread in a write (margin -25 to 10 mV) | the floating line shares charge with the drive stack's internal node when DRV rises | HOLD rises with DRV in a write, 83 to 164 mV |
+| shel_bldrv | a stored low at ff rose to 60 mV, and 124 mV once the line was back at the precharge level | WBEN fell, or the XOR precharge turned on, while WL was still on, and the X cells pull the lines together within tens of picoseconds | WL falls at least 0.1 ns before WBEN and before the XOR precharge: 38 and 98 mV |
+| column bench | low levels too low with X neighbours set by .ic | .ic levels underestimated the X current | X written through the real write path; the compare low line rose from 130 to 164 mV with a 5+5 um stack, so the stack is 6+6 um |
+| shel_bldrv | the high line sags 72 to 93 mV at ss and 386 to 480 mV at tt and ff during a write-back | the X cells of the other words conduct from it while the XOR precharge is off | kept: a 12 um pMOS halves the sag at ss but adds 1.2 mV to the stored high and 3 fF to the line, since Tw sets the stored level below the sagged line |
+| shel_pair | a high written over a stored 0 reads in 2.65 ns at ss | it reaches 0.817 V in a 3.5 ns write-back against 0.840 V when the refresh tops up a high | the write decides 1 ns after BLPRE falls, which leaves about 6.3 ns of write-back at ss: 2.07 ns |
+| devices bench | a 206 mV low line | PREN inverted in the bench | bench corrected |
 
 ## Missed limits and attempts
 

@@ -17,8 +17,8 @@ C {iopin.sym} -400 -240 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {cell 0} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=Mw1_0
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,10 +34,10 @@ C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=WL}
 C {lab_pin.sym} 20 -600 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=BL0}
 C {lab_pin.sym} 20 -570 0 0 {name=l4 lab=sb1_0}
-T {long channel for a low threshold at ss} 60 -610 0 0 0.2 0.2 {}
+T {wide and short, the written high gains about 40 mv in the write-back pulse} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=Mw0_0
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ C {lab_pin.sym} 300 -480 0 0 {name=l11 lab=sb0_0}
 C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mc1_0
 W=1
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,10 +78,10 @@ C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=sb1_0}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 -330 0 0 {name=l15 lab=BL0}
 C {lab_pin.sym} 20 -270 0 0 {name=l16 lab=xor_0}
-T {long tc for a low threshold, x-cell current about 4 ua at tt} 60 -310 0 0 0.2 0.2 {}
+T {reads about 4.5 ua at ss -40 c, x-cell current about 20 ua at tt} 60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mc0_0
 W=1
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,8 +155,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l32 lab=ne}
 T {minimum device, highest threshold for the matched xor} 60 -10 0 0 0.2 0.2 {}
 T {cell 1} 900 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=Mw1_1
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,8 +173,8 @@ C {lab_pin.sym} 920 -600 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 920 -630 0 0 {name=l35 lab=BL1}
 C {lab_pin.sym} 920 -570 0 0 {name=l36 lab=sb1_1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=Mw0_1
-W=0.5
-L=0.5
+W=2
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1200 -480 0 0 {name=l43 lab=sb0_1}
 C {lab_pin.sym} 1200 -420 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mc1_1
 W=1
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,7 +216,7 @@ C {lab_pin.sym} 920 -330 0 0 {name=l47 lab=BL1}
 C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=xor_1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mc0_1
 W=1
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,4 +1,5 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/shel.toml
 BENCH    ?= mlsense
 CORNER   ?= tt_27C_1v80
@@ -8,9 +9,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CASES    := routing onemiss
 STIMULI  := $(CASES:%=build/stim/%.sp) build/stim/retention.sp
 
-.PHONY: all netlist stim test main bench signoff pending clean
+.PHONY: all netlist stim layout test main bench signoff pending clean
 
-all: netlist stim
+all: netlist stim build/layout/shel_row.gds
 
 netlist: $(NETLISTS)
 
@@ -20,6 +21,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+# the drawn word row, and its picture in doc/
+layout: build/layout/shel_row.gds doc/shel_row.png
+
+build/layout/shel_row.gds: layout/shel_row.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/shel_row.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/shel_row.png: build/layout/shel_row.gds layout/shel_row_png.py
+	klayout -zz -r layout/shel_row_png.py -rd gds=$< -rd png=$@
 
 stim: $(STIMULI)
 

@@ -607,6 +607,5 @@ cellname create shel_row
 load shel_row
 draw_row
 file mkdir build/layout
-cd build/layout
-writeall force
-gds write shel_row.gds
+gds write build/layout/shel_row.gds
+quit -noprompt

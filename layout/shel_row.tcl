@@ -32,6 +32,12 @@ set ::strip_y 3.295
 set ::center_y 1.875
 set ::sense_gap 0.6
 
+# contacts to the edge rails keep 0.095 um from the edge, so that the mirrored row's own keep
+# their spacing
+set ::rail_via 0.18
+set ::rail_low 0.095
+set ::left -0.4
+
 # horizontal tracks on metal1: centre and width
 array set ::track {
     VDD  {0.15 0.3}
@@ -264,8 +270,8 @@ proc draw_cell {} {
     rect li $trx_x [expr {$trx_drain - 0.085}] $xor_right [expr {$trx_drain + 0.085}]
 
     # precharge source to VDD, read source to VSS
-    rect li [expr {$xor - 0.085}] 0.07 [expr {$xor + 0.085}] $tpre_source
-    via mcon $xor 0.15
+    rect li [expr {$xor - 0.085}] $::rail_low [expr {$xor + 0.085}] $tpre_source
+    via mcon $xor $::rail_via
     rect li [expr {$trx_x - 0.085}] [lindex $track(VSS) 0] [expr {$trx_x + 0.085}] $trx_source
     via mcon $trx_x [lindex $track(VSS) 0]
 
@@ -304,8 +310,8 @@ proc draw_cell {} {
     rect li -0.085 [lindex $track(VSS) 0] 0.085 1.85
     via mcon 0 [lindex $track(VSS) 0]
     tap n 0 0.65
-    rect li -0.085 0.07 0.085 0.65
-    via mcon 0 0.15
+    rect li -0.085 $::rail_low 0.085 0.65
+    via mcon 0 $::rail_via
 }
 
 # match-line sense: the pfets on the well along the bottom, the latch's nfets above them on
@@ -360,21 +366,23 @@ proc draw_sense {} {
 
     # supplies: VDD rail at the bottom, VSS at the top, tied to the row's VSS track
     foreach x [list $vdd0 $vdd1 $vdd2 $vdd3 $vdd4] {
-        rect li [expr {$x - 0.085}] 0.07 [expr {$x + 0.085}] 1.0
-        via mcon $x 0.15
+        rect li [expr {$x - 0.085}] $::rail_low [expr {$x + 0.085}] 1.0
+        via mcon $x $::rail_via
     }
     set join [expr {-$::sense_gap}]
     rect m1 $join 0 7.5 0.3
-    rect m1 -0.45 5.77 7.5 6.0
+    rect m1 -0.5 5.77 7.5 6.0
     set vss_n1 [expr {$dummy - 0.22}]
-    rect li [expr {$vss0 - 0.085}] $n2_top [expr {$vss0 + 0.085}] 5.97
-    via mcon $vss0 5.885
-    rect li [expr {$vss_n1 - 0.085}] 2.9 [expr {$vss_n1 + 0.085}] 5.97
-    rect li [expr {$vss1 - 0.085}] [expr {$n2 - 0.02}] [expr {$vss_n1 + 0.085}] 5.97
-    via mcon [expr {($vss1 + $vss_n1) / 2.0}] 5.885
+    set top_via [expr {$::height - $::rail_via}]
+    set top_high [expr {$::height - $::rail_low}]
+    rect li [expr {$vss0 - 0.085}] $n2_top [expr {$vss0 + 0.085}] $top_high
+    via mcon $vss0 $top_via
+    rect li [expr {$vss_n1 - 0.085}] 2.9 [expr {$vss_n1 + 0.085}] $top_high
+    rect li [expr {$vss1 - 0.085}] [expr {$n2 - 0.02}] [expr {$vss_n1 + 0.085}] $top_high
+    via mcon [expr {($vss1 + $vss_n1) / 2.0}] $top_via
     set vss_out [expr {$out - 0.22}]
-    rect li [expr {$vss_out - 0.085}] 2.9 [expr {$vss_out + 0.085}] 5.97
-    via mcon $vss_out 5.885
+    rect li [expr {$vss_out - 0.085}] 2.9 [expr {$vss_out + 0.085}] $top_high
+    via mcon $vss_out $top_via
     rect m1 $join 1.085 -0.3 1.315
     via via1 -0.3 1.2
     rect m2 -0.37 1.2 -0.23 5.82
@@ -541,9 +549,9 @@ proc draw_row {} {
     # tracks and wells
     foreach name [array names track] {
         lassign $track($name) y w
-        rect m1 0 [expr {$y - $w / 2.0}] $length [expr {$y + $w / 2.0}]
+        rect m1 $::left [expr {$y - $w / 2.0}] $length [expr {$y + $w / 2.0}]
     }
-    rect nwell -0.4 0 [expr {$length + 0.4}] 1.245
+    rect nwell $::left 0 [expr {$length + 0.4}] 1.245
     place shel_row_sense [expr {$length + $::sense_gap}] 0
 
     # bit lines on metal2, the full row height

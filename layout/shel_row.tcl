@@ -227,6 +227,7 @@ proc draw_cell {} {
 
     # storage nodes: access source, storage gate and the capacitor's island above the strip
     set pc_y [expr {$tc_top + 0.275}]
+    set strap_y [expr {$::cap_bottom + [lindex $size(cs) 1] - 0.5}]
     foreach node [list $sb1 $sb0] gate [list $gc1 $gc0] {
         rect li [expr {$node - 0.085}] [expr {$strip_y - 0.02}] [expr {$node + 0.085}] [expr {$island_y + 0.085}]
         rect li [expr {$node - 0.085}] [expr {$island_y - 0.085}] [expr {$gate + 0.085}] [expr {$island_y + 0.085}]
@@ -236,7 +237,7 @@ proc draw_cell {} {
         via via2 $node $island_y
         via via3 $node $island_y
         rect m3 [expr {$node - 0.25}] 5.37 [expr {$node + 0.25}] 5.85
-        rect m4 [expr {$node - 0.165}] 3.7 [expr {$node + 0.165}] [expr {$island_y + 0.165}]
+        rect m4 [expr {$node - 0.165}] $strap_y [expr {$node + 0.165}] [expr {$island_y + 0.165}]
     }
 
     # bit line contacts, the lines themselves are drawn in the row
@@ -305,7 +306,8 @@ proc draw_cell {} {
     rect li [expr {$ml_x - 0.085}] $center_y [expr {$ml_x + 0.085}] [lindex $track(ML) 0]
     via mcon $ml_x [lindex $track(ML) 0]
 
-    # taps at the pair's edge
+    # well along the row, and taps at the pair's edge
+    rect nwell $::left 0 $half 1.245
     tap p 0 1.85
     rect li -0.085 [lindex $track(VSS) 0] 0.085 1.85
     via mcon 0 [lindex $track(VSS) 0]
@@ -546,12 +548,11 @@ proc draw_row {} {
         via via1 $x [lindex $track(VSS) 0]
     }
 
-    # tracks and wells
+    # tracks
     foreach name [array names track] {
         lassign $track($name) y w
         rect m1 $::left [expr {$y - $w / 2.0}] $length [expr {$y + $w / 2.0}]
     }
-    rect nwell $::left 0 [expr {$length + 0.4}] 1.245
     place shel_row_sense [expr {$length + $::sense_gap}] 0
 
     # bit lines on metal2, the full row height

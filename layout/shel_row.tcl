@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/shel_row.tcl
 
-# device sizes, w and l in um, as in xschem/shel_pair.sch and xschem/shel_mlsense.sch
+# device sizes, w and l in um, as in the schematics
 array set ::size {
     tw   {2 0.15}
     tc   {1 0.5}
@@ -32,13 +32,12 @@ set ::strip_y 3.295
 set ::center_y 1.875
 set ::sense_gap 0.6
 
-# contacts to the edge rails keep 0.095 um from the edge, so that the mirrored row's own keep
-# their spacing
+# contacts on the edge rails stay 0.095 um inside the row, clear of a mirrored neighbour's
 set ::rail_via 0.18
 set ::rail_low 0.095
 set ::left -0.4
 
-# horizontal tracks on metal1: centre and width
+# metal1 tracks: centre and width
 array set ::track {
     VDD  {0.15 0.3}
     PREN {0.7 0.23}
@@ -150,9 +149,8 @@ proc next_gate {x l0 l1 {across 0}} {
     return [expr {$x + $l0 / 2.0 + $across + $l1 / 2.0}]
 }
 
-# a row of devices sharing diffusion, from x at the left end; each part is {model size pc}
-# with pc top, bottom or both, and align bottom or top at y. Returns the gate centres and the
-# contact centres, from the left end.
+# devices on one diffusion from x rightwards, each {model size pc}, aligned at y by their
+# bottom or top edge; returns the gate and the contact centres
 proc strip {x y align parts} {
     set gates {}
     set contacts {}
@@ -189,7 +187,7 @@ proc strip {x y align parts} {
 
 # one cell of a pair, from the pair's edge (x = 0) to its centre (x = half)
 proc draw_cell {} {
-    global size strip_x strip_y center_y island_y half track to_contact to_end share
+    global size strip_x strip_y center_y island_y half track to_contact to_end
     lassign $size(tw) tw_w tw_l
     lassign $size(tc) tc_w tc_l
     lassign $size(trx) trx_w trx_l
@@ -225,7 +223,7 @@ proc draw_cell {} {
     via mcon $gw1 $wl_y
     via mcon $gw0 $wl_y
 
-    # storage nodes: access source, storage gate and the capacitor's island above the strip
+    # storage nodes up to the capacitor islands
     set pc_y [expr {$tc_top + 0.275}]
     set strap_y [expr {$::cap_bottom + [lindex $size(cs) 1] - 0.5}]
     foreach node [list $sb1 $sb0] gate [list $gc1 $gc0] {
@@ -240,7 +238,7 @@ proc draw_cell {} {
         rect m4 [expr {$node - 0.165}] $strap_y [expr {$node + 0.165}] [expr {$island_y + 0.165}]
     }
 
-    # bit line contacts, the lines themselves are drawn in the row
+    # bit line contacts, under lines drawn in the top cell with their labels
     set pad_y [expr {$strip_top - 0.245}]
     foreach line [list $bl $blb] {
         via mcon $line $pad_y
@@ -266,7 +264,7 @@ proc draw_cell {} {
     set trx_drain [expr {$trx_y + $trx_l / 2.0 + $to_contact}]
     set trx_source [expr {$trx_y - $trx_l / 2.0 - $to_contact}]
 
-    # xor node: storage strip, precharge drain, read drain and the match gate
+    # xor node
     rect li $xor_left $tpre_drain $xor_right [expr {$strip_y - 0.02}]
     rect li $trx_x [expr {$trx_drain - 0.085}] $xor_right [expr {$trx_drain + 0.085}]
 
@@ -276,7 +274,7 @@ proc draw_cell {} {
     rect li [expr {$trx_x - 0.085}] [lindex $track(VSS) 0] [expr {$trx_x + 0.085}] $trx_source
     via mcon $trx_x [lindex $track(VSS) 0]
 
-    # match and evaluate devices at the pair's centre: ML | Tm | ne | Te | VSS
+    # match and evaluate: ML | Tm | ne | Te | VSS, mirrored about the centre
     set ge [expr {$half - $to_contact - $te_l / 2.0}]
     set gm [next_gate $ge [expr {-$te_l}] [expr {-$tm_l}] [expr {-$::share_drain}]]
     place [device nfet_01v8 [list [expr {$te_w / 2.0}] $te_l] topc 1 botc 0] $ge [expr {$center_y + $te_w / 4.0}]
@@ -292,7 +290,7 @@ proc draw_cell {} {
     rect li [expr {$ge - 0.165}] [expr {$te_pc - 0.085}] $half [expr {$te_pc + 0.085}]
     via mcon $half $te_pc
 
-    # the two halves of the evaluate device meet at VSS, so their drains are joined on metal2
+    # the evaluate device's halves share VSS, so their drains are joined on metal2
     set ne [expr {$ge - $te_l / 2.0 - $::share_drain / 2.0}]
     set ne_y 2.13
     via mcon $ne $ne_y
@@ -316,8 +314,8 @@ proc draw_cell {} {
     via mcon 0 $::rail_via
 }
 
-# match-line sense: the pfets on the well along the bottom, the latch's nfets above them on
-# the same gates, then the input pair and the tail under the VSS rail at the top
+# match-line sense: pfets on the well, the latch's nfets above them on the same gates, then the
+# input pair and the tail under the VSS rail
 proc draw_sense {} {
     global size
     set in [list [expr {[lindex $size(in) 0] / 2.0}] [lindex $size(in) 1]]
@@ -336,7 +334,7 @@ proc draw_sense {} {
     lassign $g pch rs3
     lassign $c ml_p vdd0 dm_p
     lassign [strip 1.75 $p_top top [list [list pfet_01v8 $size(outp) top]]] g c
-    set dummy [lindex $g 0]
+    set balance [lindex $g 0]
     lassign $c vdd1 outb_p
     lassign [strip 2.75 $p_top top [list [list pfet_01v8 $size(rs) top] [list pfet_01v8 $size(latp) top]]] g c
     lassign $g rs1 latm
@@ -348,75 +346,80 @@ proc draw_sense {} {
     lassign [strip [expr {$rs2 + 0.635}] $p_top top [list [list pfet_01v8 $size(rs) top] [list pfet_01v8 $size(outp) top]]] g c
     lassign $g rs4 out
     lassign $c dr_p vdd4 match_p
-    foreach x [list $dummy $latm $latr $out] dims [list $size(outn) $size(latn) $size(latn) $size(outn)] {
+    foreach x [list $balance $latm $latr $out] dims [list $size(outn) $size(latn) $size(latn) $size(outn)] {
         strip [expr {$x - 0.365}] $n1 bottom [list [list nfet_01v8 $dims bottom]]
         rect poly [expr {$x - 0.165}] $p_pc [expr {$x + 0.165}] $n1_pc
     }
+    # input pair in common centroid, dm | Dmy | A | B | Dmy Dmy Dmy | B | A | Dmy | dm: the end
+    # dummies sit on dm and three more on dr, so that both carry the same diffusion
     set parts {}
-    foreach pc {top top top top top top} {
+    foreach pc {top top top top top top top top top} {
         lappend parts [list nfet_01v8_lvt $in $pc]
     }
-    lassign [strip [expr {($latm + $latr) / 2.0 - 1.965}] $n2 bottom $parts] g c
-    lassign $g dmy0 a0 b0 b1 a1 dmy1
-    lassign $c dm0 dm1 tail0 dr tail1 dm2 dm3
-    lassign [strip 0.5 $n2 bottom [list [list nfet_01v8 $tail bottom] [list nfet_01v8 $tail bottom]]] g c
+    lassign [strip [expr {$latm - 1.69}] $n2 bottom $parts] g c
+    lassign $g dmy0 a0 b0 dmr0 dmr1 dmr2 b1 a1 dmy1
+    lassign $c dm0 dm1 tail0 dr dr1 dr2 dr3 tail1 dm2 dm3
+    lassign [strip 0.4 $n2 bottom [list [list nfet_01v8 $tail bottom] [list nfet_01v8 $tail bottom]]] g c
     lassign $g tail_g0 tail_g1
     lassign $c vss0 tail_d vss1
     set n2_top [expr {$n2 + [lindex $in 0]}]
     set outm_col [expr {$latm + 0.42}]
     set outr_col [expr {$latr - 0.42}]
 
-    # supplies: VDD rail at the bottom, VSS at the top, tied to the row's VSS track
+    # supplies
     foreach x [list $vdd0 $vdd1 $vdd2 $vdd3 $vdd4] {
         rect li [expr {$x - 0.085}] $::rail_low [expr {$x + 0.085}] 1.0
         via mcon $x $::rail_via
     }
     set join [expr {-$::sense_gap}]
     rect m1 $join 0 7.5 0.3
-    rect m1 -0.5 5.77 7.5 6.0
-    set vss_n1 [expr {$dummy - 0.22}]
+    rect m1 -0.5 5.77 7.9 6.0
+    set vss_n1 [expr {$balance - 0.22}]
     set top_via [expr {$::height - $::rail_via}]
     set top_high [expr {$::height - $::rail_low}]
     rect li [expr {$vss0 - 0.085}] $n2_top [expr {$vss0 + 0.085}] $top_high
     via mcon $vss0 $top_via
-    rect li [expr {$vss_n1 - 0.085}] 2.9 [expr {$vss_n1 + 0.085}] $top_high
-    rect li [expr {$vss1 - 0.085}] [expr {$n2 - 0.02}] [expr {$vss_n1 + 0.085}] $top_high
-    via mcon [expr {($vss1 + $vss_n1) / 2.0}] $top_via
+    rect li [expr {$vss1 - 0.085}] $n2_top [expr {$vss1 + 0.085}] $top_high
+    via mcon $vss1 $top_via
     set vss_out [expr {$out - 0.22}]
-    rect li [expr {$vss_out - 0.085}] 2.9 [expr {$vss_out + 0.085}] $top_high
-    via mcon $vss_out $top_via
-    rect m1 $join 1.085 -0.3 1.315
-    via via1 -0.3 1.2
-    rect m2 -0.37 1.2 -0.23 5.82
-    via via1 -0.3 5.82
+    foreach x [list $vss_n1 $vss_out] { via mcon $x 2.65 }
+    rect m1 -0.2 2.535 $vss_n1 2.765
+    via via1 -0.2 2.65
+    rect m1 $vss_out 2.535 7.715 2.765
+    rect m1 7.485 2.535 7.715 5.77
+    rect m1 $join 1.085 -0.2 1.315
+    via via1 -0.2 1.2
+    rect m2 -0.27 1.2 -0.13 5.82
+    via via1 -0.2 5.82
     rect nwell -0.6 0 7.5 1.245
     rect nwell -0.15 0 7.5 1.9
 
-    # match line: row track, precharge drain and the input gates a0 and a1
-    rect m1 $join 3.275 0.23 3.505
-    rect m2 0.03 0.8 0.17 4.95
-    via via1 0.1 3.39
+    # match line: precharge drain and the outer input gates
+    rect m1 $join 3.275 0.33 3.505
+    rect m2 0.13 0.8 0.27 4.95
+    via via1 0.2 3.39
     via mcon $ml_p 0.8
-    rect m1 0.0 0.685 $ml_p 0.915
-    via via1 0.1 0.8
+    rect m1 0.1 0.685 $ml_p 0.915
+    via via1 0.2 0.8
     foreach x [list $a0 $a1] {
         via mcon $x $n2_pc
         rect m1 [expr {$x - 0.115}] 4.95 [expr {$x + 0.115}] $n2_pc
     }
-    rect m1 0.0 4.835 $a1 5.065
-    via via1 0.1 4.95
+    rect m1 0.1 4.835 $a1 5.065
+    via via1 0.2 4.95
 
-    # reference on the inner input gates, to its metal3 port
-    rect li $b0 [expr {$n2_pc - 0.085}] $b1 [expr {$n2_pc + 0.085}]
+    # reference on the inner input gates, over the dr dummies' gates
+    foreach x [list $b0 $b1] { via mcon $x $n2_pc }
+    rect m1 $b0 [expr {$n2_pc - 0.115}] $b1 [expr {$n2_pc + 0.115}]
     set vref [expr {($b0 + $b1) / 2.0}]
-    foreach kind {mcon via1 via2} { via $kind $vref $n2_pc }
+    foreach kind {via1 via2} { via $kind $vref $n2_pc }
     rect m3 [expr {$vref - 0.15}] 0 [expr {$vref + 0.15}] 6.0
 
-    # precharge gate to its metal3 port
+    # precharge gate
     foreach kind {mcon via1 via2} { via $kind $pch $p_pc }
     rect m3 [expr {$pch - 0.15}] 0 [expr {$pch + 0.15}] 6.0
 
-    # sense clock: reset gates along metal2, the tail gates and the metal3 port
+    # sense clock: reset gates and tail gates
     set sae 1.22
     foreach x [list $rs3 $rs1 $rs2 $rs4] {
         via mcon $x $p_pc
@@ -431,7 +434,7 @@ proc draw_sense {} {
     foreach kind {mcon via1 via2} { via $kind $sae $tail_pc }
     rect m3 [expr {$sae - 0.15}] 0 [expr {$sae + 0.15}] 6.0
 
-    # latch outputs: each drain pair on a local interconnect column beside its gates
+    # latch outputs
     set p_low [expr {$p_top - [lindex $size(latp) 0] - 0.02}]
     set p_high [expr {$p_top + 0.02}]
     set n_high [expr {$n1 + [lindex $size(latn) 0] + 0.02}]
@@ -441,15 +444,14 @@ proc draw_sense {} {
         rect li [expr {$col - 0.085}] $p_low [expr {$col + 0.085}] $n_high
     }
 
-    # reset drains onto the latch outputs
+    # reset drains
     foreach from [list $outm_rs $outr_rs] to [list $outm_p $outr_p] {
         via mcon $from 1.19 0 0 vert
         via mcon $to 1.19 0 0 vert
         rect m1 $from 1.075 $to 1.305
     }
 
-    # cross coupling: outr to the left gates at the pfet contact, outm to the right gates at
-    # the nfet contact
+    # cross coupling, outr at the pfet contacts and outm at the nfet contacts
     via mcon $latm $p_pc
     via mcon $outr_col $p_pc
     rect m1 $latm [expr {$p_pc - 0.115}] $outr_col [expr {$p_pc + 0.115}]
@@ -457,16 +459,16 @@ proc draw_sense {} {
     via mcon $outm_col $n1_pc
     rect m1 $outm_col [expr {$n1_pc - 0.115}] $latr [expr {$n1_pc + 0.115}]
 
-    # outm to the output inverter on metal2, outr to the balancing inverter
+    # output and balancing inverter gates
     via via1 $outm_col $n1_pc
     foreach kind {mcon via1} { via $kind $out $n1_pc }
     rect m2 $outm_col [expr {$n1_pc - 0.07}] $out [expr {$n1_pc + 0.07}]
     foreach kind {mcon via1} { via $kind $outr_col 2.6 }
-    foreach kind {mcon via1} { via $kind $dummy $n1_pc }
-    rect m2 $dummy 2.53 $outr_col 2.67
-    rect m2 [expr {$dummy - 0.07}] $n1_pc [expr {$dummy + 0.07}] 2.67
+    foreach kind {mcon via1} { via $kind $balance $n1_pc }
+    rect m2 $balance 2.53 $outr_col 2.67
+    rect m2 [expr {$balance - 0.07}] $n1_pc [expr {$balance + 0.07}] 2.67
 
-    # inverter outputs: MATCH and the balancing load
+    # inverter outputs
     set p_out [expr {$p_top - [lindex $size(outp) 0] - 0.02}]
     set n_out [expr {$n1 + [lindex $size(outn) 0] + 0.02}]
     foreach drain [list $match_p $outb_p] col [list [expr {$match_p + 0.2}] [expr {$outb_p + 0.2}]] {
@@ -475,11 +477,10 @@ proc draw_sense {} {
         rect li [expr {$col - 0.085}] $p_out [expr {$col + 0.085}] $n_out
     }
     set match_col [expr {$match_p + 0.2}]
-    via mcon $match_col 2.55
-    rect m1 [expr {$match_col - 0.115}] 2.435 7.6 2.665
+    via mcon $match_col 1.0
+    rect m1 [expr {$match_col - 0.115}] 0.885 7.9 1.115
 
-    # input pair drains and tail: dm and dr meet the latch on local interconnect between the
-    # nfet rows, dm crosses dr on metal1
+    # input pair drains between the nfet rows, dm crossing dr on metal1
     set ch0 [expr {$hop - 0.085}]
     set ch1 [expr {$hop + 0.085}]
     set n1_top [expr {$n1 + [lindex $size(latn) 0] + 0.02}]
@@ -489,8 +490,8 @@ proc draw_sense {} {
     rect li [expr {$dm0 - 0.085}] $ch0 [expr {$dm_n + 0.085}] $ch1
     foreach x [list $dm0 $dm1] { rect li [expr {$x - 0.085}] $ch0 [expr {$x + 0.085}] $n2_bottom }
     rect li [expr {$dm_n - 0.085}] $n1_top [expr {$dm_n + 0.085}] $ch1
-    rect li [expr {$dr - 0.085}] $ch0 [expr {$dr_n + 0.085}] $ch1
-    rect li [expr {$dr - 0.085}] $ch0 [expr {$dr + 0.085}] $n2_bottom
+    rect li [expr {$dr - 0.085}] $ch0 [expr {$dr3 + 0.085}] $ch1
+    foreach x [list $dr $dr1 $dr2 $dr3] { rect li [expr {$x - 0.085}] $ch0 [expr {$x + 0.085}] $n2_bottom }
     rect li [expr {$dr_n - 0.085}] $n1_top [expr {$dr_n + 0.085}] $ch1
     rect li [expr {$dm2 - 0.085}] $ch0 [expr {$dm3 + 0.085}] $ch1
     foreach x [list $dm2 $dm3] { rect li [expr {$x - 0.085}] $ch0 [expr {$x + 0.085}] $n2_bottom }
@@ -498,7 +499,7 @@ proc draw_sense {} {
     via mcon [expr {$dm2 + 0.1}] $hop
     rect m1 2.6 [expr {$hop - 0.115}] [expr {$dm2 + 0.1}] [expr {$hop + 0.115}]
 
-    # dm and dr to their reset devices on metal1
+    # dm and dr to their reset devices
     via mcon $dm_p 1.19
     rect m1 $dm_p 1.075 2.605 1.305
     rect m1 2.465 1.075 2.605 [expr {$hop + 0.115}]
@@ -509,17 +510,21 @@ proc draw_sense {} {
     rect m1 5.9 0.585 6.04 3.115
     rect m1 $dr_n 2.885 6.04 3.115
 
-    # dummies tied to dm at both ends
+    # dummies: the middle three tied to dr at their gates, the end ones to dm
+    rect li [expr {$dmr0 - 0.165}] [expr {$n2_pc - 0.085}] [expr {$dmr2 + 0.165}] [expr {$n2_pc + 0.085}]
+    foreach x [list $dr1 $dr2] {
+        rect li [expr {$x - 0.085}] $n2_top [expr {$x + 0.085}] [expr {$n2_pc + 0.085}]
+    }
     foreach gate [list $dmy0 $dmy1] contact [list $dm0 $dm3] {
         rect li [expr {$contact - 0.085}] $n2_top [expr {$contact + 0.085}] [expr {$n2_pc + 0.085}]
         rect li [expr {min($gate, $contact) - 0.085}] [expr {$n2_pc - 0.085}] [expr {max($gate, $contact) + 0.085}] [expr {$n2_pc + 0.085}]
     }
 
-    # tail: both tail contacts of the pair to the tail device's drain on metal1
+    # tail
     foreach x [list $tail0 $tail1 $tail_d] { via mcon $x 4.45 }
     rect m1 $tail_d 4.335 $tail1 4.565
 
-    set ::sense_ports [list PRECHN m3 $pch 3.0 SAE m3 $sae 3.0 VREF m3 $vref 3.0 MATCH m1 7.45 2.55]
+    set ::sense_ports [list PRECHN m3 $pch 3.0 SAE m3 $sae 3.0 VREF m3 $vref 3.0 MATCH m1 7.8 1.0]
 }
 
 proc draw_row {} {
@@ -533,7 +538,7 @@ proc draw_row {} {
         place shel_row_cell [expr {$x + $pair}] 0 h
     }
 
-    # storage capacitors, the bottom plate tied along the row to VSS
+    # storage capacitors on one VSS bottom plate
     set cap [device cap_mim_m3_1 $size(cs) end_spacing 0.2]
     lassign $size(cs) cs_w cs_l
     for {set i 0} {$i < 4 * $pairs} {incr i} {
@@ -596,7 +601,7 @@ set placed {}
 set junctions {}
 draw_cell
 
-# devices that share diffusion are flattened into the cell, since Magic refuses contacts
+# devices that share diffusion are flattened into their cell, because Magic refuses contacts
 # that partly overlap across cells
 foreach name $placed {
     flatten -doinplace $name

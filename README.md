@@ -61,7 +61,8 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet),
+Every figure below is from the schematic with estimated wire loads (the drawn word row is not
+yet simulated in the macro benches),
 taken from the `signoff run signoff/shel.toml` of CI on 2026-12-23, on a clean clone. Mismatch rows have 20 fixed-seed samples a corner.
 
 | row | limit | result | corners | bench |
@@ -94,11 +95,12 @@ about 17 minutes at tt.
 
 The project needs `signoff`, the project's sign-off command, installed on the machine, with
 ngspice, xschem, make, tclsh and tcllib, and the SKY130 PDK in `$PDK_ROOT`. `.ci/run`
-installs the Debian packages it uses. Two commands set it up and run it:
+installs the Debian packages it uses. These commands set it up and run it:
 
 ```
 make main     # netlists the schematics and runs the whole macro at tt, printing match vectors and read-back
 make test     # tcltest cases of the case reader, the reference matcher and the measurements
+make layout   # draws the word row in Magic into build/layout/shel_row.gds, and its picture doc/shel_row.png
 ```
 
 `make bench BENCH=read CORNER=ss_n40C_1v62` runs one bench at one corner, and
@@ -112,6 +114,7 @@ prints, and is not signed off.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
+| `layout/` | the word row's Magic script and the generator of its picture |
 | `spice/` | row, array and macro netlists, and the estimated wire loads |
 | `benches/` | ngspice testbenches |
 | `meas/` | measurements of the benches' waveforms, with tcltest cases in `meas/tests/` |

@@ -19,7 +19,7 @@ xrd s_rd VSS VSS VDD VDD RD sky130_fd_sc_hd__inv_2
 
 * timing block; its own sense clock goes to its wire load only
 xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN sae_timing WLEN RLEN VDD VSS shel_timing
-xglobal BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN sae_timing WLEN RLEN clki VSS shel_global_wires
+xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN sae_timing clki VSS shel_global_wires
 
 * the sense clock of both latches rises 3.0 ns after the evaluate edge; .control finds the
 * edge, sets tsense and resumes, and a first pulse at 0.9 ns serves the trip search

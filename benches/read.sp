@@ -18,7 +18,7 @@ vsrch s_srch 0 {vdd}
 xsrch s_srch VSS VSS VDD VDD SRCH sky130_fd_sc_hd__inv_2
 
 xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN SAE WLEN RLEN VDD VSS shel_timing
-xglobal BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN SAE WLEN RLEN clki VSS shel_global_wires
+xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN SAE clki VSS shel_global_wires
 
 * select and data, changed by the registers 0.4 ns after each CLK rise
 vsel0 s_sel0 0 pwl(0 {vdd} 20.4n {vdd} 20.5n 0 40.4n 0 40.5n {vdd} 50.4n {vdd} 50.5n 0)

@@ -8,7 +8,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN SAE WLEN RLEN VDD VSS shel_timing
-xglobal BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN SAE WLEN RLEN clki VSS shel_global_wires
+xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN SAE clki VSS shel_global_wires
 
 * words, then 13 pairs on columns 0 and 1 written with the X word, so that a stored low of
 * the all-0 word is written and held beside 14 X cells

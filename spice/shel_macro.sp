@@ -9,8 +9,7 @@
 * timing, with the clock buffer and the request registers
 xtiming CLK SRCH WR RD clki blpre dis drv hold wben wbenn rdlat pre evalg prechn sae wlen
 + rlen VDD VSS shel_timing
-xglobal blpre dis drv hold wben wbenn rdlat pre evalg prechn sae wlen rlen clki VSS
-+ shel_global_wires
+xglobal pre evalg wlen rlen blpre dis drv hold wben wbenn rdlat prechn sae clki VSS shel_global_wires
 
 * input registers
 xselreg0 clki SEL0 selr0 selrn0 VDD VSS shel_dff

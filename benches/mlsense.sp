@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * clock and requests: write word b and the load words, write word a, then search
-vclk s_clk 0 pulse({vdd} 0 10n 0.1n 0.1n 4.9n 10n)
+vclk s_clk 0 pulse(0 {vdd} 10n 0.1n 0.1n 4.9n 10n)
 xclk1 s_clk VSS VSS VDD VDD b_clk sky130_fd_sc_hd__inv_2
 xclk2 b_clk VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_8
 vwr s_wr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})

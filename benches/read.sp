@@ -1,13 +1,14 @@
 shel read: weakest stored high refreshed beside 15 X words, then read after a write of X
 
 .include $ROOT/spice/shel_wires.sp
+.include $ROOT/spice/shel_row.sp
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * clock and requests, CLK rising every 10 ns from 10 ns: write X into words 1 to 15,
 * write word 0, refresh word 0, write X into word 1, read word 0
-vclk s_clk 0 pulse({vdd} 0 10n 0.1n 0.1n 4.9n 10n)
+vclk s_clk 0 pulse(0 {vdd} 10n 0.1n 0.1n 4.9n 10n)
 xclk1 s_clk VSS VSS VDD VDD b_clk sky130_fd_sc_hd__inv_2
 xclk2 b_clk VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_8
 vwr s_wr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 45n 0 45.1n {vdd})

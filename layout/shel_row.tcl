@@ -3,7 +3,7 @@
 # device sizes, w and l in um, as in the schematics
 array set ::size {
     tw   {2 0.15}
-    tc   {1 0.5}
+    tc   {1.8 1.0}
     trx  {0.5 0.15}
     tm   {0.42 0.15}
     tpre {0.42 0.15}
@@ -27,7 +27,10 @@ set ::pair [expr {2 * $::half}]
 set ::pairs 8
 set ::cap_bottom 0.42
 set ::island_y 5.57
-set ::strip_x 1.0
+
+# the storage strip starts near the pair's edge, so that the match-line contact beside Tm
+# stays clear of its far end
+set ::strip_x 0.305
 set ::strip_y 3.295
 set ::center_y 1.875
 set ::sense_gap 0.6
@@ -194,6 +197,7 @@ proc draw_cell {} {
     lassign $size(tm) tm_w tm_l
     lassign $size(tpre) tpre_w tpre_l
     lassign $size(te) te_w te_l
+    lassign $size(cs) cs_w cs_l
 
     # storage strip: sb1 | Tw1 | BL | Tc1 | xor | Tc0 | BLB | Tw0 | sb0
     set gw1 [expr {$strip_x + $to_end + $tw_l / 2.0}]
@@ -225,17 +229,25 @@ proc draw_cell {} {
 
     # storage nodes up to the capacitor islands
     set pc_y [expr {$tc_top + 0.275}]
-    set strap_y [expr {$::cap_bottom + [lindex $size(cs) 1] - 0.5}]
+    set strap_y [expr {$::cap_bottom + $cs_l - 0.5}]
     foreach node [list $sb1 $sb0] gate [list $gc1 $gc0] {
         rect li [expr {$node - 0.085}] [expr {$strip_y - 0.02}] [expr {$node + 0.085}] [expr {$island_y + 0.085}]
         rect li [expr {$node - 0.085}] [expr {$island_y - 0.085}] [expr {$gate + 0.085}] [expr {$island_y + 0.085}]
-        rect li [expr {$gate - 0.085}] $pc_y [expr {$gate + 0.085}] [expr {$island_y + 0.085}]
+        rect li [expr {$gate - $tc_l / 2.0}] $pc_y [expr {$gate + $tc_l / 2.0}] [expr {$island_y + 0.085}]
         via mcon $node $island_y
         via via1 $node $island_y
         via via2 $node $island_y
         via via3 $node $island_y
         rect m3 [expr {$node - 0.25}] 5.37 [expr {$node + 0.25}] 5.85
-        rect m4 [expr {$node - 0.165}] $strap_y [expr {$node + 0.165}] [expr {$island_y + 0.165}]
+
+        # the strap stays on the top plate's metal4, clear of the bottom-plate contact that the
+        # generator draws right of every capacitor, and so of the mirrored cell's on its left
+        set plate [expr {(floor($node / $::cap_pitch) + 0.5) * $::cap_pitch}]
+        set reach [expr {$cs_w / 2.0 - 0.195 - 0.165}]
+        set strap [expr {max($plate - $reach, min($node, $plate + $reach))}]
+        rect m4 [expr {$strap - 0.165}] $strap_y [expr {$strap + 0.165}] [expr {$island_y + 0.165}]
+        rect m4 [expr {min($strap, $node) - 0.165}] [expr {$island_y - 0.165}] \
+            [expr {max($strap, $node) + 0.165}] [expr {$island_y + 0.165}]
     }
 
     # bit line contacts, under lines drawn in the top cell with their labels

@@ -178,6 +178,32 @@ benches where the row says so.
 | shel_pair | a high written over a stored 0 reads in 2.65 ns at ss | it reaches 0.817 V in a 3.5 ns write-back against 0.840 V when the refresh tops up a high | the write decides 1 ns after BLPRE falls, which leaves about 6.3 ns of write-back at ss: 2.07 ns |
 | devices bench | a 206 mV low line | PREN inverted in the bench | bench corrected |
 
+### Drawn word row
+
+Figures are from `signoff run signoff/shel_row.toml` on the extracted row, or from DRC of a
+scratch stack of four rows where the row says so.
+
+| failure | cause | fix |
+|---|---|---|
+| 544 contact errors in Magic | contacts that partly overlap between separate device instances | the devices are flattened into their cell |
+| a device with a gate contact on one side sat 0.155 to 0.18 um off its gate | the kit's generator centres each device cell on its whole outline | devices are placed by their measured gate centre |
+| a gate contact 0.20 um from the next gate (rule 0.21 um), and contacts and gates too close to a wider diffusion | devices abutted at the generator's own spacing | shared contacts spaced to 0.31 um, and 0.40 um where widths differ |
+| storage landing pads under metal3 minimum area | pads drawn at the via size | 0.5 x 0.48 um |
+| the two halves of the evaluate device had separate drains (LVS) | no strap between them | joined on metal2 |
+| bit-line port labels over subcell shapes (LVS) | labels placed on the cells' own lines | bit lines and small port squares drawn in the top cell |
+| the evaluate drains open in the flat GDS extraction, connected in Magic's own | where two devices' contacts overlap with an offset, Magic writes no contact cut | every shared contact is one clean rectangle |
+| the SAE metal2 line shorted to the dr via stack | hand routing of the sense | rerouted |
+| rows stacked above and below failed mcon, li and metal1 spacing at the rail, and taps were reported missing | rail contacts 0.065 um from the edge, and the well drawn in the parent cell | contacts 0.095 um inside the edge, the well drawn in each cell beside its taps; a stack of four rows, every other one flipped, is clean in both decks |
+| the extracted latch tripped 110 mV above VREF (0.997 against 0.885 V) | the end dummies put all their diffusion on one input node | three dummies on the other node balance the input pair's drains; the trip is back at VREF |
+| li.3, li.c2, met4.2 errors and every BLB port shorted to WL and ML, after Tc became 1.8/1.0 um | the longer device moved its contacts and storage straps onto other columns' contacts | local interconnect over the full gate length, straps clamped onto their own capacitor's plate, the storage strip moved from 1.0 to 0.305 um |
+
+The row is 96.58 x 6.00 um (579.5 um2), 6.58 um wider than the plan's budget of 90 um. The
+32 storage capacitors alone take 87.68 um at their 2.74 um pitch (1.9 um wide at the 0.84 um
+spacing rule), and the sense needs about 8.5 um, because its vertical metal3 lines must keep
+1.34 um from any capacitor, so it cannot sit under them. The height is the budget's 6 um.
+Extracted row lines carry 22 to 31 fF each (ML 26.9, WL 31.4, RL 22.6, PREN 22.1, EVAL 22.8),
+against the 16 fF of the estimate, and each bit-line segment 1.5 fF.
+
 ## Missed limits and attempts
 
 | row | best figure (CI run, schematic) | attempts so far |

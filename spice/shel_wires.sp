@@ -17,20 +17,23 @@ cbl  BL  VSS 20f
 cblb BLB VSS 20f
 .ends
 
-* global enables: along the 16 word-line drivers (80 um), along the 16 columns (160 um),
-* along the 16 match-line senses (80 um), and each data or select bit from its register
-.subckt shel_global_wires PRENG EVALG WLEN RLEN BLPRE SRCHEN WREN REF RDLAT PRECHN SAE VSS
-cpreng  PRENG  VSS 16f
+* global enables: along the 16 word-line drivers (80 um), along the 16 columns (160 um), along
+* the 16 match-line senses (80 um), and the register clock to the 48 registers (250 um)
+.subckt shel_global_wires PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN SAE CLKI VSS
+cpre    PRE    VSS 16f
 cevalg  EVALG  VSS 16f
 cwlen   WLEN   VSS 16f
 crlen   RLEN   VSS 16f
 cblpre  BLPRE  VSS 32f
-csrchen SRCHEN VSS 32f
-cwren   WREN   VSS 32f
-cref    REF    VSS 32f
+cdis    DIS    VSS 32f
+cdrv    DRV    VSS 32f
+chold   HOLD   VSS 32f
+cwben   WBEN   VSS 32f
+cwbenn  WBENN  VSS 32f
 crdlat  RDLAT  VSS 32f
 cprechn PRECHN VSS 16f
 csae    SAE    VSS 16f
+cclki   CLKI   VSS 50f
 .ends
 
 .subckt shel_bit_wire A VSS

@@ -1,7 +1,6 @@
 shel array: routing table written, searched at 100 MHz and read back
 
 .include $ROOT/spice/shel_wires.sp
-.include $ROOT/spice/shel_row.sp
 .include $ROOT/spice/shel_array.sp
 .include $ROOT/spice/shel_macro.sp
 .include $ROOT/build/stim/routing.sp

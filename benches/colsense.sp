@@ -38,6 +38,7 @@ xword13 bl blb VSS VSS VSS VSS VSS VSS VDD VDD VSS shel_pair
 xword14 bl blb VSS VSS VSS VSS VSS VSS VDD VDD VSS shel_pair
 xword15 bl blb VSS VSS VSS VSS VSS VSS VDD VDD VSS shel_pair
 xcolumn bl blb VSS shel_column_wires
+xsegments bl blb VSS shel_column_segments words=16
 xbldrv VSS VDD VSS VDD VSS VSS VSS VSS VSS VSS VSS VDD bl blb VDD VSS shel_bldrv
 rforce_bl bl force_bl 100k
 vforce_bl force_bl VSS 0

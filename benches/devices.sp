@@ -58,7 +58,9 @@ xin_wb0n_1 wb0n_1_n VSS VSS VDD VDD wb0n_1 sky130_fd_sc_hd__inv_2
 xbldrv0 VSS VDD VSS VDD wb1n_0 wb0n_0 BLPRE DIS VSS VSS WBEN WBENN bl0 blb0 VDD VSS shel_bldrv
 xbldrv1 VSS VDD VSS VDD wb1n_1 wb0n_1 BLPRE DIS VSS VSS WBEN WBENN bl1 blb1 VDD VSS shel_bldrv
 xcolumn0 bl0 blb0 VSS shel_column_wires
+xsegments0 bl0 blb0 VSS shel_column_segments words=16
 xcolumn1 bl1 blb1 VSS shel_column_wires
+xsegments1 bl1 blb1 VSS shel_column_segments words=16
 
 xword0 bl0 blb0 bl1 blb1 wl0 rl0 pren0 VSS VDD VDD VSS shel_pair
 xword1 bl0 blb0 bl1 blb1 wlx rlx prenx VSS VDD VDD VSS shel_pair

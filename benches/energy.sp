@@ -1,7 +1,6 @@
 shel energy: searches with every word missing by one trit, with and without X cells
 
 .include $ROOT/spice/shel_wires.sp
-.include $ROOT/spice/shel_row.sp
 .include $ROOT/spice/shel_array.sp
 .include $ROOT/spice/shel_macro.sp
 .include $ROOT/build/stim/onemiss.sp

@@ -1,7 +1,6 @@
 shel mlsense: single-mismatch and matched match lines against the trip of their own latches
 
 .include $ROOT/spice/shel_wires.sp
-.include $ROOT/spice/shel_row.sp
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -22,8 +21,8 @@ xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN
 xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN sae_timing clki VSS shel_global_wires
 
 * the sense clock of both latches rises 3.0 ns after the evaluate edge; .control finds the
-* edge, sets tsense and resumes, and a first pulse at 0.9 ns serves the trip search
-vtsense tsense 0 0.9
+* edge, sets tsense and resumes, and a first pulse at 0.4 ns serves the trip search
+vtsense tsense 0 0.4
 bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p))
 rsae s_sae SAE 50
 csae SAE VSS 16f
@@ -58,101 +57,132 @@ xdw0_1 d0_1 VSS shel_bit_wire
 xbldrv0 d1_0 d1n_0 d0_0 d0n_0 wb1n_0 wb0n_0 BLPRE DIS DRV HOLD WBEN WBENN bl0 blb0 VDD VSS shel_bldrv
 xcolsense0 bl0 blb0 BLPRE DIS RDLAT q1_0 q0_0 wb1n_0 wb0n_0 VDD VSS shel_colsense
 xcolwires0 bl0 blb0 VSS shel_column_wires
+xsegments0 bl0 blb0 VSS shel_column_segments words=14
 xbldrv1 d1_1 d1n_1 d0_1 d0n_1 wb1n_1 wb0n_1 BLPRE DIS DRV HOLD WBEN WBENN bl1 blb1 VDD VSS shel_bldrv
 xcolsense1 bl1 blb1 BLPRE DIS RDLAT q1_1 q0_1 wb1n_1 wb0n_1 VDD VSS shel_colsense
 xcolwires1 bl1 blb1 VSS shel_column_wires
+xsegments1 bl1 blb1 VSS shel_column_segments words=14
 
 * columns 2 to 15 carry only words a and b, which hold x there: their drivers write x
 * (both write-back inputs low) and search with 0 (bl low, blb held), so the x cells conduct
 
 xbldrv2 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl2 blb2 VDD VSS shel_bldrv
 xcolwires2 bl2 blb2 VSS shel_column_wires
+xsegments2 bl2 blb2 VSS shel_column_segments words=14
 xbldrv3 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl3 blb3 VDD VSS shel_bldrv
 xcolwires3 bl3 blb3 VSS shel_column_wires
+xsegments3 bl3 blb3 VSS shel_column_segments words=14
 xbldrv4 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl4 blb4 VDD VSS shel_bldrv
 xcolwires4 bl4 blb4 VSS shel_column_wires
+xsegments4 bl4 blb4 VSS shel_column_segments words=14
 xbldrv5 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl5 blb5 VDD VSS shel_bldrv
 xcolwires5 bl5 blb5 VSS shel_column_wires
+xsegments5 bl5 blb5 VSS shel_column_segments words=14
 xbldrv6 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl6 blb6 VDD VSS shel_bldrv
 xcolwires6 bl6 blb6 VSS shel_column_wires
+xsegments6 bl6 blb6 VSS shel_column_segments words=14
 xbldrv7 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl7 blb7 VDD VSS shel_bldrv
 xcolwires7 bl7 blb7 VSS shel_column_wires
+xsegments7 bl7 blb7 VSS shel_column_segments words=14
 xbldrv8 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl8 blb8 VDD VSS shel_bldrv
 xcolwires8 bl8 blb8 VSS shel_column_wires
+xsegments8 bl8 blb8 VSS shel_column_segments words=14
 xbldrv9 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl9 blb9 VDD VSS shel_bldrv
 xcolwires9 bl9 blb9 VSS shel_column_wires
+xsegments9 bl9 blb9 VSS shel_column_segments words=14
 xbldrv10 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl10 blb10 VDD VSS shel_bldrv
 xcolwires10 bl10 blb10 VSS shel_column_wires
+xsegments10 bl10 blb10 VSS shel_column_segments words=14
 xbldrv11 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl11 blb11 VDD VSS shel_bldrv
 xcolwires11 bl11 blb11 VSS shel_column_wires
+xsegments11 bl11 blb11 VSS shel_column_segments words=14
 xbldrv12 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl12 blb12 VDD VSS shel_bldrv
 xcolwires12 bl12 blb12 VSS shel_column_wires
+xsegments12 bl12 blb12 VSS shel_column_segments words=14
 xbldrv13 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl13 blb13 VDD VSS shel_bldrv
 xcolwires13 bl13 blb13 VSS shel_column_wires
+xsegments13 bl13 blb13 VSS shel_column_segments words=14
 xbldrv14 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl14 blb14 VDD VSS shel_bldrv
 xcolwires14 bl14 blb14 VSS shel_column_wires
+xsegments14 bl14 blb14 VSS shel_column_segments words=14
 xbldrv15 VDD VSS VSS VDD VSS VSS BLPRE DIS DRV HOLD WBEN WBENN bl15 blb15 VDD VSS shel_bldrv
 xcolwires15 bl15 blb15 VSS shel_column_wires
+xsegments15 bl15 blb15 VSS shel_column_segments words=14
 
 * single-mismatch word a and matched word b
-xwldrv_a SEL_A WLEN RLEN PRE EVALG wl_a rl_a pren_a eval_a VDD VSS shel_wldrv
+xwldrv_a SEL_A WLEN RLEN PRE wl_a rl_a pren_a VDD VSS shel_wldrv
 xrow_a bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl_a rl_a pren_a eval_a ml_a PRECHN SAE vref match_a VDD VSS shel_row
-xrowwires_a ml_a wl_a rl_a pren_a eval_a VSS shel_row_wires
++ wl_a rl_a pren_a EVALG ml_a PRECHN SAE vref match_a VDD VSS shel_row
 xmatchload_a match_a VSS VSS VDD VDD matchload_a sky130_fd_sc_hd__inv_1
-xwldrv_b SEL_B WLEN RLEN PRE EVALG wl_b rl_b pren_b eval_b VDD VSS shel_wldrv
+xwldrv_b SEL_B WLEN RLEN PRE wl_b rl_b pren_b VDD VSS shel_wldrv
 xrow_b bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl_b rl_b pren_b eval_b ml_b PRECHN SAE vref match_b VDD VSS shel_row
-xrowwires_b ml_b wl_b rl_b pren_b eval_b VSS shel_row_wires
++ wl_b rl_b pren_b EVALG ml_b PRECHN SAE vref match_b VDD VSS shel_row
 xmatchload_b match_b VSS VSS VDD VDD matchload_b sky130_fd_sc_hd__inv_1
 
 * the other 14 words, reduced to their pair on columns 0 and 1 (x, then 0) with a precharged
 * match line, written with word b
-xwldrv_l SEL_B WLEN RLEN PRE EVALG wl_l rl_l pren_l eval_l VDD VSS shel_wldrv
-xload0 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload1 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload2 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload3 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload4 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload5 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload6 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload7 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload8 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload9 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload10 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload11 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload12 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
-xload13 bl0 blb0 bl1 blb1 wl_l rl_l pren_l eval_l VDD VDD VSS shel_pair
+xwldrv_l SEL_B WLEN RLEN PRE wl_l rl_l pren_l VDD VSS shel_wldrv
+xload0 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload1 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload2 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload3 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload4 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload5 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload6 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload7 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload8 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload9 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload10 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload11 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload12 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+xload13 bl0 blb0 bl1 blb1 wl_l rl_l pren_l EVALG VDD VDD VSS shel_pair
+
+xevalrest0 EVALG VSS shel_eval_rest
+xevalrest1 EVALG VSS shel_eval_rest
+xevalrest2 EVALG VSS shel_eval_rest
+xevalrest3 EVALG VSS shel_eval_rest
+xevalrest4 EVALG VSS shel_eval_rest
+xevalrest5 EVALG VSS shel_eval_rest
+xevalrest6 EVALG VSS shel_eval_rest
+xevalrest7 EVALG VSS shel_eval_rest
+xevalrest8 EVALG VSS shel_eval_rest
+xevalrest9 EVALG VSS shel_eval_rest
+xevalrest10 EVALG VSS shel_eval_rest
+xevalrest11 EVALG VSS shel_eval_rest
+xevalrest12 EVALG VSS shel_eval_rest
+xevalrest13 EVALG VSS shel_eval_rest
 
 xvref vref VDD VSS shel_vref
 
-* trip search source on each match line, opened to 1e15 ohm for the search
+* trip search source on each match line, opened to 1e15 ohm for the search; every step starts
+* from the same operating point at 0.9 V and then moves to its level
 rforce_a ml_a force_a 1
-vforce_a force_a VSS 0
+vforce_a force_a VSS pwl(0 0.9 0.1n 0.9)
 rforce_b ml_b force_b 1
-vforce_b force_b VSS 0
+vforce_b force_b VSS pwl(0 0.9 0.1n 0.9)
 
 .control
 set num_threads=1
 save v(vdd) v(match_a) v(match_b)
 
 * bisection of each latch trip on a dc match-line level
-set lo_a = 0.2
-set hi_a = 1.6
-set lo_b = 0.2
-set hi_b = 1.6
+set lo_a = 0.5
+set hi_a = 1.3
+set lo_b = 0.5
+set hi_b = 1.3
 let step = 0
-while step < 9
+while step < 7
   let mid = ($lo_a + $hi_a) / 2
   set mid_a = "$&mid"
   let mid = ($lo_b + $hi_b) / 2
   set mid_b = "$&mid"
-  alter vforce_a dc = $mid_a
-  alter vforce_b dc = $mid_b
-  tran 50p 1.8n
+  alter @vforce_a[pwl] = [ 0 0.9 0.1n $mid_a ]
+  alter @vforce_b[pwl] = [ 0 0.9 0.1n $mid_b ]
+  tran 50p 1.2n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
+  set half = "$&half"
   let out_a = v(match_a)[length(v(match_a)) - 1]
   let out_b = v(match_b)[length(v(match_b)) - 1]
   if out_a > half
@@ -182,13 +212,11 @@ alter rforce_a = 1e15
 alter rforce_b = 1e15
 alter vtsense dc = 1e6
 delete all
-save v(eval_a) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1)
-let half = v(vdd)[0] / 2
-set half = "$&half"
+save v(EVALG) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0_xor_0) v(xrow_b.xpair0_xor_1) v(xrow_b.xpair0_sb1_1)
 stop when time > 30n
 tran 50p 46n
 delete all
-stop when v(eval_a) > $half
+stop when v(EVALG) > $half
 resume
 let evaluate = time[length(time) - 1]
 let sense = evaluate * 1e9 + 3.0 - 0.05
@@ -199,6 +227,6 @@ let trip_a = v(ml_a) * 0 + $trip_a
 let trip_b = v(ml_a) * 0 + $trip_b
 set wr_singlescale
 set wr_vecnames
-wrdata mlsense.txt v(eval_a) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1) trip_a trip_b
+wrdata mlsense.txt v(EVALG) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0_xor_0) v(xrow_b.xpair0_xor_1) v(xrow_b.xpair0_sb1_1) trip_a trip_b
 .endc
 .end

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval mlsense {
     variable fall_below 0.25
     variable sense_delay 3.0e-9
-    variable trip_range {0.2 1.6}
+    variable trip_range {0.5 1.3}
 }
 
 # a trip at either end of the bisection range means the latch never flipped
@@ -25,7 +25,7 @@ proc mlsense::measure {wave vdd} {
 
     set trip_miss [trip $wave trip_a]
     set trip_match [trip $wave trip_b]
-    set evaluate [wave::must_cross $wave v(eval_a) [expr {$vdd / 2}] rise]
+    set evaluate [wave::must_cross $wave v(EVALG) [expr {$vdd / 2}] rise]
 
     set fall [wave::must_cross $wave v(ml_a) [expr {$trip_miss - $fall_below}] fall $evaluate]
     set sense [expr {$evaluate + $sense_delay}]
@@ -45,9 +45,9 @@ proc mlsense::measure {wave vdd} {
         t_fall_ns [expr {($fall - $evaluate) * 1e9}] \
         t_settle_ns [expr {([wave::worst $settle max] - $evaluate) * 1e9}] \
         v_margin_mv [expr {$margin * 1e3}] \
-        v_xor_match_mv [expr {[wave::at $wave v(xrow_b.xpair0.xor_1) $evaluate] * 1e3}] \
-        v_xor_miss_mv [expr {[wave::at $wave v(xrow_a.xpair0.xor_0) $evaluate] * 1e3}] \
-        v_store_mv [expr {[wave::at $wave v(xrow_b.xpair0.sb1_1) $evaluate] * 1e3}]]
+        v_xor_match_mv [expr {[wave::at $wave v(xrow_b.xpair0_xor_1) $evaluate] * 1e3}] \
+        v_xor_miss_mv [expr {[wave::at $wave v(xrow_a.xpair0_xor_0) $evaluate] * 1e3}] \
+        v_store_mv [expr {[wave::at $wave v(xrow_b.xpair0_sb1_1) $evaluate] * 1e3}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "mlsense.tcl"} {

@@ -7,9 +7,9 @@ namespace eval read_meas {
     # latched outputs and their levels, the stored high and low of word 0
     variable columns {
         {fall v(bl0) stay v(blb0) reference v(xcolsense0.ref) latched {v(q1_0) 1 v(q0_0) 0}
-            high v(xrow0.xpair0.sb1_0) low v(xrow0.xpair0.sb0_0)}
+            high v(xrow0.xpair0_sb1_0) low v(xrow0.xpair0_sb0_0)}
         {fall v(blb1) stay v(bl1) reference v(xcolsense1.ref) latched {v(q1_1) 0 v(q0_1) 1}
-            high v(xrow0.xpair0.sb0_1) low v(xrow0.xpair0.sb1_1)}
+            high v(xrow0.xpair0_sb0_1) low v(xrow0.xpair0_sb1_1)}
     }
     # word 0 is refreshed in the third cycle and read in the fifth, from CLK rises every 10 ns
     variable refresh_cycle 3

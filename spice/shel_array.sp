@@ -10,86 +10,70 @@
 + Q0_9 Q0_10 Q0_11 Q0_12 Q0_13 Q0_14 Q0_15 VDD VSS
 
 * words
-xwldrv0 SELR0 WLEN RLEN PRE EVALG wl0 rl0 pren0 eval0 VDD VSS shel_wldrv
+xwldrv0 SELR0 WLEN RLEN PRE wl0 rl0 pren0 VDD VSS shel_wldrv
 xrow0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 rl0 pren0 eval0
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 rl0 pren0 EVALG
 + ml0 PRECHN SAE vref MATCH0 VDD VSS shel_row
-xrowwires0 ml0 wl0 rl0 pren0 eval0 VSS shel_row_wires
-xwldrv1 SELR1 WLEN RLEN PRE EVALG wl1 rl1 pren1 eval1 VDD VSS shel_wldrv
+xwldrv1 SELR1 WLEN RLEN PRE wl1 rl1 pren1 VDD VSS shel_wldrv
 xrow1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl1 rl1 pren1 eval1
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl1 rl1 pren1 EVALG
 + ml1 PRECHN SAE vref MATCH1 VDD VSS shel_row
-xrowwires1 ml1 wl1 rl1 pren1 eval1 VSS shel_row_wires
-xwldrv2 SELR2 WLEN RLEN PRE EVALG wl2 rl2 pren2 eval2 VDD VSS shel_wldrv
+xwldrv2 SELR2 WLEN RLEN PRE wl2 rl2 pren2 VDD VSS shel_wldrv
 xrow2 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl2 rl2 pren2 eval2
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl2 rl2 pren2 EVALG
 + ml2 PRECHN SAE vref MATCH2 VDD VSS shel_row
-xrowwires2 ml2 wl2 rl2 pren2 eval2 VSS shel_row_wires
-xwldrv3 SELR3 WLEN RLEN PRE EVALG wl3 rl3 pren3 eval3 VDD VSS shel_wldrv
+xwldrv3 SELR3 WLEN RLEN PRE wl3 rl3 pren3 VDD VSS shel_wldrv
 xrow3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl3 rl3 pren3 eval3
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl3 rl3 pren3 EVALG
 + ml3 PRECHN SAE vref MATCH3 VDD VSS shel_row
-xrowwires3 ml3 wl3 rl3 pren3 eval3 VSS shel_row_wires
-xwldrv4 SELR4 WLEN RLEN PRE EVALG wl4 rl4 pren4 eval4 VDD VSS shel_wldrv
+xwldrv4 SELR4 WLEN RLEN PRE wl4 rl4 pren4 VDD VSS shel_wldrv
 xrow4 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl4 rl4 pren4 eval4
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl4 rl4 pren4 EVALG
 + ml4 PRECHN SAE vref MATCH4 VDD VSS shel_row
-xrowwires4 ml4 wl4 rl4 pren4 eval4 VSS shel_row_wires
-xwldrv5 SELR5 WLEN RLEN PRE EVALG wl5 rl5 pren5 eval5 VDD VSS shel_wldrv
+xwldrv5 SELR5 WLEN RLEN PRE wl5 rl5 pren5 VDD VSS shel_wldrv
 xrow5 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl5 rl5 pren5 eval5
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl5 rl5 pren5 EVALG
 + ml5 PRECHN SAE vref MATCH5 VDD VSS shel_row
-xrowwires5 ml5 wl5 rl5 pren5 eval5 VSS shel_row_wires
-xwldrv6 SELR6 WLEN RLEN PRE EVALG wl6 rl6 pren6 eval6 VDD VSS shel_wldrv
+xwldrv6 SELR6 WLEN RLEN PRE wl6 rl6 pren6 VDD VSS shel_wldrv
 xrow6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl6 rl6 pren6 eval6
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl6 rl6 pren6 EVALG
 + ml6 PRECHN SAE vref MATCH6 VDD VSS shel_row
-xrowwires6 ml6 wl6 rl6 pren6 eval6 VSS shel_row_wires
-xwldrv7 SELR7 WLEN RLEN PRE EVALG wl7 rl7 pren7 eval7 VDD VSS shel_wldrv
+xwldrv7 SELR7 WLEN RLEN PRE wl7 rl7 pren7 VDD VSS shel_wldrv
 xrow7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl7 rl7 pren7 eval7
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl7 rl7 pren7 EVALG
 + ml7 PRECHN SAE vref MATCH7 VDD VSS shel_row
-xrowwires7 ml7 wl7 rl7 pren7 eval7 VSS shel_row_wires
-xwldrv8 SELR8 WLEN RLEN PRE EVALG wl8 rl8 pren8 eval8 VDD VSS shel_wldrv
+xwldrv8 SELR8 WLEN RLEN PRE wl8 rl8 pren8 VDD VSS shel_wldrv
 xrow8 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl8 rl8 pren8 eval8
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl8 rl8 pren8 EVALG
 + ml8 PRECHN SAE vref MATCH8 VDD VSS shel_row
-xrowwires8 ml8 wl8 rl8 pren8 eval8 VSS shel_row_wires
-xwldrv9 SELR9 WLEN RLEN PRE EVALG wl9 rl9 pren9 eval9 VDD VSS shel_wldrv
+xwldrv9 SELR9 WLEN RLEN PRE wl9 rl9 pren9 VDD VSS shel_wldrv
 xrow9 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
-+ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl9 rl9 pren9 eval9
++ blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl9 rl9 pren9 EVALG
 + ml9 PRECHN SAE vref MATCH9 VDD VSS shel_row
-xrowwires9 ml9 wl9 rl9 pren9 eval9 VSS shel_row_wires
-xwldrv10 SELR10 WLEN RLEN PRE EVALG wl10 rl10 pren10 eval10 VDD VSS shel_wldrv
+xwldrv10 SELR10 WLEN RLEN PRE wl10 rl10 pren10 VDD VSS shel_wldrv
 xrow10 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl10 rl10 pren10
-+ eval10 ml10 PRECHN SAE vref MATCH10 VDD VSS shel_row
-xrowwires10 ml10 wl10 rl10 pren10 eval10 VSS shel_row_wires
-xwldrv11 SELR11 WLEN RLEN PRE EVALG wl11 rl11 pren11 eval11 VDD VSS shel_wldrv
++ EVALG ml10 PRECHN SAE vref MATCH10 VDD VSS shel_row
+xwldrv11 SELR11 WLEN RLEN PRE wl11 rl11 pren11 VDD VSS shel_wldrv
 xrow11 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl11 rl11 pren11
-+ eval11 ml11 PRECHN SAE vref MATCH11 VDD VSS shel_row
-xrowwires11 ml11 wl11 rl11 pren11 eval11 VSS shel_row_wires
-xwldrv12 SELR12 WLEN RLEN PRE EVALG wl12 rl12 pren12 eval12 VDD VSS shel_wldrv
++ EVALG ml11 PRECHN SAE vref MATCH11 VDD VSS shel_row
+xwldrv12 SELR12 WLEN RLEN PRE wl12 rl12 pren12 VDD VSS shel_wldrv
 xrow12 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl12 rl12 pren12
-+ eval12 ml12 PRECHN SAE vref MATCH12 VDD VSS shel_row
-xrowwires12 ml12 wl12 rl12 pren12 eval12 VSS shel_row_wires
-xwldrv13 SELR13 WLEN RLEN PRE EVALG wl13 rl13 pren13 eval13 VDD VSS shel_wldrv
++ EVALG ml12 PRECHN SAE vref MATCH12 VDD VSS shel_row
+xwldrv13 SELR13 WLEN RLEN PRE wl13 rl13 pren13 VDD VSS shel_wldrv
 xrow13 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl13 rl13 pren13
-+ eval13 ml13 PRECHN SAE vref MATCH13 VDD VSS shel_row
-xrowwires13 ml13 wl13 rl13 pren13 eval13 VSS shel_row_wires
-xwldrv14 SELR14 WLEN RLEN PRE EVALG wl14 rl14 pren14 eval14 VDD VSS shel_wldrv
++ EVALG ml13 PRECHN SAE vref MATCH13 VDD VSS shel_row
+xwldrv14 SELR14 WLEN RLEN PRE wl14 rl14 pren14 VDD VSS shel_wldrv
 xrow14 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl14 rl14 pren14
-+ eval14 ml14 PRECHN SAE vref MATCH14 VDD VSS shel_row
-xrowwires14 ml14 wl14 rl14 pren14 eval14 VSS shel_row_wires
-xwldrv15 SELR15 WLEN RLEN PRE EVALG wl15 rl15 pren15 eval15 VDD VSS shel_wldrv
++ EVALG ml14 PRECHN SAE vref MATCH14 VDD VSS shel_row
+xwldrv15 SELR15 WLEN RLEN PRE wl15 rl15 pren15 VDD VSS shel_wldrv
 xrow15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2
 + blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl15 rl15 pren15
-+ eval15 ml15 PRECHN SAE vref MATCH15 VDD VSS shel_row
-xrowwires15 ml15 wl15 rl15 pren15 eval15 VSS shel_row_wires
++ EVALG ml15 PRECHN SAE vref MATCH15 VDD VSS shel_row
 
 * columns
 xbldrv0 D1R0 D1RN0 D0R0 D0RN0 wb1n0 wb0n0 BLPRE DIS DRV HOLD WBEN WBENN bl0 blb0 VDD VSS shel_bldrv

@@ -34,7 +34,7 @@ proc retention::node {word column kind} {
     variable $kind
     set pair [expr {$column / 2}]
     set cell [expr {$column % 2}]
-    return "xrow$word.xpair$pair.[lindex [set $kind] $cell]"
+    return "xrow$word.xpair${pair}_[lindex [set $kind] $cell]"
 }
 
 # CLK rises of the writes, by word, the one that ends the last write-back, and of each hold's

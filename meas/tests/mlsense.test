@@ -3,7 +3,7 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] .. mlsense.tcl]
 
 set dir [makeDirectory mlsense_waves]
-set header "time v(eval_a) v(ml_a) v(ml_b) v(match_a) v(match_b) v(xrow_a.xpair0.xor_0) v(xrow_b.xpair0.xor_1) v(xrow_b.xpair0.sb1_1) trip_a trip_b"
+set header "time v(EVALG) v(ml_a) v(ml_b) v(match_a) v(match_b) v(xrow_a.xpair0_xor_0) v(xrow_b.xpair0_xor_1) v(xrow_b.xpair0_sb1_1) trip_a trip_b"
 
 # piecewise-linear signals sampled every 50 ps from 0 to 8 ns
 proc pwl_at {points t} {

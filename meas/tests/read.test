@@ -37,10 +37,10 @@ proc read_waves {name changes} {
         v(q0_0) {0 0} \
         v(q1_1) {0 0} \
         v(q0_1) {0 0 54.2 0 54.3 1.8} \
-        v(xrow0.xpair0.sb1_0) {0 0 51 0.82} \
-        v(xrow0.xpair0.sb0_1) {0 0 51 0.8} \
-        v(xrow0.xpair0.sb0_0) {0 0.03} \
-        v(xrow0.xpair0.sb1_1) {0 0.06}]
+        v(xrow0.xpair0_sb1_0) {0 0 51 0.82} \
+        v(xrow0.xpair0_sb0_1) {0 0 51 0.8} \
+        v(xrow0.xpair0_sb0_0) {0 0.03} \
+        v(xrow0.xpair0_sb1_1) {0 0.06}]
     set signals [dict merge $signals $changes]
     set path [file join $::dir $name]
     set channel [open $path w]

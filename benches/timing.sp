@@ -18,6 +18,10 @@ cest_hold  HOLD  0 230f
 cest_wben  WBEN  0 346f
 cest_wbenn WBENN 0 346f
 cest_rdlat RDLAT 0 164f
+* te gates of the 15 rows without cells (120 of 1/0.15 um), and 7 fF a row of evaluate wire
+* beyond the row wire, 23 fF a row in all
+cest_te    EVALG 0 216f
+cest_eval  EVALG 0 112f
 
 * clock and requests, 13 cycles of 10 ns in the order NWSFRWRSSWFSN
 vclk clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -269,53 +273,53 @@ xselwire15 sel_q15 VSS shel_bit_wire
 
 * word 0 drives a real row, whose lines rest at the precharge level of the missing columns
 vline line_level 0 {vdd-0.6}
-xwldrv0 sel_q0 WLEN RLEN PRE EVALG wl0 rl0 pren0 eval0 VDD VSS shel_wldrv
-xrow0 line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level wl0 rl0 pren0 eval0 ml0 PRECHN SAE vref match0 VDD VSS shel_row
-xrowwire0 ml0 wl0 rl0 pren0 eval0 VSS shel_row_wires
-xwldrv1 sel_q1 WLEN RLEN PRE EVALG wl1 rl1 pren1 eval1 VDD VSS shel_wldrv
-xrowwire1 ml1 wl1 rl1 pren1 eval1 VSS shel_row_wires
+xwldrv0 sel_q0 WLEN RLEN PRE wl0 rl0 pren0 VDD VSS shel_wldrv
+xrow0 line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level line_level wl0 rl0 pren0 EVALG ml0 PRECHN SAE vref match0 VDD VSS shel_row
+xrowwire0 ml0 wl0 rl0 pren0 EVALG VSS shel_row_wires
+xwldrv1 sel_q1 WLEN RLEN PRE wl1 rl1 pren1 VDD VSS shel_wldrv
+xrowwire1 ml1 wl1 rl1 pren1 EVALG VSS shel_row_wires
 xmlsense1 ml1 PRECHN SAE vref match1 VDD VSS shel_mlsense
-xwldrv2 sel_q2 WLEN RLEN PRE EVALG wl2 rl2 pren2 eval2 VDD VSS shel_wldrv
-xrowwire2 ml2 wl2 rl2 pren2 eval2 VSS shel_row_wires
+xwldrv2 sel_q2 WLEN RLEN PRE wl2 rl2 pren2 VDD VSS shel_wldrv
+xrowwire2 ml2 wl2 rl2 pren2 EVALG VSS shel_row_wires
 xmlsense2 ml2 PRECHN SAE vref match2 VDD VSS shel_mlsense
-xwldrv3 sel_q3 WLEN RLEN PRE EVALG wl3 rl3 pren3 eval3 VDD VSS shel_wldrv
-xrowwire3 ml3 wl3 rl3 pren3 eval3 VSS shel_row_wires
+xwldrv3 sel_q3 WLEN RLEN PRE wl3 rl3 pren3 VDD VSS shel_wldrv
+xrowwire3 ml3 wl3 rl3 pren3 EVALG VSS shel_row_wires
 xmlsense3 ml3 PRECHN SAE vref match3 VDD VSS shel_mlsense
-xwldrv4 sel_q4 WLEN RLEN PRE EVALG wl4 rl4 pren4 eval4 VDD VSS shel_wldrv
-xrowwire4 ml4 wl4 rl4 pren4 eval4 VSS shel_row_wires
+xwldrv4 sel_q4 WLEN RLEN PRE wl4 rl4 pren4 VDD VSS shel_wldrv
+xrowwire4 ml4 wl4 rl4 pren4 EVALG VSS shel_row_wires
 xmlsense4 ml4 PRECHN SAE vref match4 VDD VSS shel_mlsense
-xwldrv5 sel_q5 WLEN RLEN PRE EVALG wl5 rl5 pren5 eval5 VDD VSS shel_wldrv
-xrowwire5 ml5 wl5 rl5 pren5 eval5 VSS shel_row_wires
+xwldrv5 sel_q5 WLEN RLEN PRE wl5 rl5 pren5 VDD VSS shel_wldrv
+xrowwire5 ml5 wl5 rl5 pren5 EVALG VSS shel_row_wires
 xmlsense5 ml5 PRECHN SAE vref match5 VDD VSS shel_mlsense
-xwldrv6 sel_q6 WLEN RLEN PRE EVALG wl6 rl6 pren6 eval6 VDD VSS shel_wldrv
-xrowwire6 ml6 wl6 rl6 pren6 eval6 VSS shel_row_wires
+xwldrv6 sel_q6 WLEN RLEN PRE wl6 rl6 pren6 VDD VSS shel_wldrv
+xrowwire6 ml6 wl6 rl6 pren6 EVALG VSS shel_row_wires
 xmlsense6 ml6 PRECHN SAE vref match6 VDD VSS shel_mlsense
-xwldrv7 sel_q7 WLEN RLEN PRE EVALG wl7 rl7 pren7 eval7 VDD VSS shel_wldrv
-xrowwire7 ml7 wl7 rl7 pren7 eval7 VSS shel_row_wires
+xwldrv7 sel_q7 WLEN RLEN PRE wl7 rl7 pren7 VDD VSS shel_wldrv
+xrowwire7 ml7 wl7 rl7 pren7 EVALG VSS shel_row_wires
 xmlsense7 ml7 PRECHN SAE vref match7 VDD VSS shel_mlsense
-xwldrv8 sel_q8 WLEN RLEN PRE EVALG wl8 rl8 pren8 eval8 VDD VSS shel_wldrv
-xrowwire8 ml8 wl8 rl8 pren8 eval8 VSS shel_row_wires
+xwldrv8 sel_q8 WLEN RLEN PRE wl8 rl8 pren8 VDD VSS shel_wldrv
+xrowwire8 ml8 wl8 rl8 pren8 EVALG VSS shel_row_wires
 xmlsense8 ml8 PRECHN SAE vref match8 VDD VSS shel_mlsense
-xwldrv9 sel_q9 WLEN RLEN PRE EVALG wl9 rl9 pren9 eval9 VDD VSS shel_wldrv
-xrowwire9 ml9 wl9 rl9 pren9 eval9 VSS shel_row_wires
+xwldrv9 sel_q9 WLEN RLEN PRE wl9 rl9 pren9 VDD VSS shel_wldrv
+xrowwire9 ml9 wl9 rl9 pren9 EVALG VSS shel_row_wires
 xmlsense9 ml9 PRECHN SAE vref match9 VDD VSS shel_mlsense
-xwldrv10 sel_q10 WLEN RLEN PRE EVALG wl10 rl10 pren10 eval10 VDD VSS shel_wldrv
-xrowwire10 ml10 wl10 rl10 pren10 eval10 VSS shel_row_wires
+xwldrv10 sel_q10 WLEN RLEN PRE wl10 rl10 pren10 VDD VSS shel_wldrv
+xrowwire10 ml10 wl10 rl10 pren10 EVALG VSS shel_row_wires
 xmlsense10 ml10 PRECHN SAE vref match10 VDD VSS shel_mlsense
-xwldrv11 sel_q11 WLEN RLEN PRE EVALG wl11 rl11 pren11 eval11 VDD VSS shel_wldrv
-xrowwire11 ml11 wl11 rl11 pren11 eval11 VSS shel_row_wires
+xwldrv11 sel_q11 WLEN RLEN PRE wl11 rl11 pren11 VDD VSS shel_wldrv
+xrowwire11 ml11 wl11 rl11 pren11 EVALG VSS shel_row_wires
 xmlsense11 ml11 PRECHN SAE vref match11 VDD VSS shel_mlsense
-xwldrv12 sel_q12 WLEN RLEN PRE EVALG wl12 rl12 pren12 eval12 VDD VSS shel_wldrv
-xrowwire12 ml12 wl12 rl12 pren12 eval12 VSS shel_row_wires
+xwldrv12 sel_q12 WLEN RLEN PRE wl12 rl12 pren12 VDD VSS shel_wldrv
+xrowwire12 ml12 wl12 rl12 pren12 EVALG VSS shel_row_wires
 xmlsense12 ml12 PRECHN SAE vref match12 VDD VSS shel_mlsense
-xwldrv13 sel_q13 WLEN RLEN PRE EVALG wl13 rl13 pren13 eval13 VDD VSS shel_wldrv
-xrowwire13 ml13 wl13 rl13 pren13 eval13 VSS shel_row_wires
+xwldrv13 sel_q13 WLEN RLEN PRE wl13 rl13 pren13 VDD VSS shel_wldrv
+xrowwire13 ml13 wl13 rl13 pren13 EVALG VSS shel_row_wires
 xmlsense13 ml13 PRECHN SAE vref match13 VDD VSS shel_mlsense
-xwldrv14 sel_q14 WLEN RLEN PRE EVALG wl14 rl14 pren14 eval14 VDD VSS shel_wldrv
-xrowwire14 ml14 wl14 rl14 pren14 eval14 VSS shel_row_wires
+xwldrv14 sel_q14 WLEN RLEN PRE wl14 rl14 pren14 VDD VSS shel_wldrv
+xrowwire14 ml14 wl14 rl14 pren14 EVALG VSS shel_row_wires
 xmlsense14 ml14 PRECHN SAE vref match14 VDD VSS shel_mlsense
-xwldrv15 sel_q15 WLEN RLEN PRE EVALG wl15 rl15 pren15 eval15 VDD VSS shel_wldrv
-xrowwire15 ml15 wl15 rl15 pren15 eval15 VSS shel_row_wires
+xwldrv15 sel_q15 WLEN RLEN PRE wl15 rl15 pren15 VDD VSS shel_wldrv
+xrowwire15 ml15 wl15 rl15 pren15 EVALG VSS shel_row_wires
 xmlsense15 ml15 PRECHN SAE vref match15 VDD VSS shel_mlsense
 xvref vref VDD VSS shel_vref
 

@@ -179,25 +179,10 @@ C {lab_pin.sym} 660 500 0 0 {name=l33 lab=CK}
 C {lab_pin.sym} 700 500 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 700 470 0 0 {name=l35 lab=out_n}
 C {lab_pin.sym} 700 530 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 500 0 0 {name=Mc1
-W=2.5
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 500 0 0 {name=l37 lab=QN}
-C {lab_pin.sym} 1040 500 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1040 470 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1040 530 0 0 {name=l40 lab=VSS}
-T {fixed gate load delays both outputs past the fall of wlen and wben, whatever the load} 1060 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 500 0 0 {name=Cc1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l37 lab=QN}
+C {lab_pin.sym} 1020 530 0 0 {name=l38 lab=VSS}
+T {fixed load delays both outputs past the fall of wlen and wben, whatever the load} 1060 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 500 0 0 {name=Mq1
 W=1.5
 L=0.15
@@ -212,10 +197,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 500 0 0 {name=l41 lab=QN}
-C {lab_pin.sym} 1380 500 0 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 1380 470 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 1380 530 0 0 {name=l44 lab=Q}
+C {lab_pin.sym} 1340 500 0 0 {name=l39 lab=QN}
+C {lab_pin.sym} 1380 500 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 1380 470 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1380 530 0 0 {name=l42 lab=Q}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=Mq2
 W=0.75
 L=0.15
@@ -230,7 +215,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 500 0 0 {name=l45 lab=QN}
-C {lab_pin.sym} 1720 500 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 1720 470 0 0 {name=l47 lab=Q}
-C {lab_pin.sym} 1720 530 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 1680 500 0 0 {name=l43 lab=QN}
+C {lab_pin.sym} 1720 500 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 1720 470 0 0 {name=l45 lab=Q}
+C {lab_pin.sym} 1720 530 0 0 {name=l46 lab=VSS}

@@ -8,13 +8,11 @@ C {ipin.sym} -600 -400 0 0 {name=p1 lab=SEL}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=WLEN}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=RLEN}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=PRE}
-C {ipin.sym} -600 -240 0 0 {name=p5 lab=EVALG}
-C {opin.sym} -600 -200 0 0 {name=p6 lab=WL}
-C {opin.sym} -600 -160 0 0 {name=p7 lab=RL}
-C {opin.sym} -600 -120 0 0 {name=p8 lab=PREN}
-C {opin.sym} -600 -80 0 0 {name=p9 lab=EVAL}
-C {iopin.sym} -600 -40 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -600 0 0 0 {name=p11 lab=VSS}
+C {opin.sym} -600 -240 0 0 {name=p5 lab=WL}
+C {opin.sym} -600 -200 0 0 {name=p6 lab=RL}
+C {opin.sym} -600 -160 0 0 {name=p7 lab=PREN}
+C {iopin.sym} -600 -120 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -600 -80 0 0 {name=p9 lab=VSS}
 T {read select} 0 -50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=Mselp0
 W=2
@@ -262,78 +260,3 @@ C {lab_pin.sym} 700 730 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 700 700 0 0 {name=l51 lab=WL}
 C {lab_pin.sym} 700 760 0 0 {name=l52 lab=VSS}
 T {holds an unselected word line low} 720 770 0 0 0.2 0.2 {}
-T {evaluate} 0 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=Mev0p
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 960 0 0 {name=l53 lab=EVALG}
-C {lab_pin.sym} 20 960 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 20 930 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 20 990 0 0 {name=l56 lab=eval_n}
-C {sky130_fd_pr/nfet_01v8.sym} 340 960 0 0 {name=Mev0n
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 960 0 0 {name=l57 lab=EVALG}
-C {lab_pin.sym} 360 960 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 360 930 0 0 {name=l59 lab=eval_n}
-C {lab_pin.sym} 360 990 0 0 {name=l60 lab=VSS}
-T {small load on the global line} 380 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 960 0 0 {name=Mev1p
-W=3
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 660 960 0 0 {name=l61 lab=eval_n}
-C {lab_pin.sym} 700 960 0 0 {name=l62 lab=VDD}
-C {lab_pin.sym} 700 930 0 0 {name=l63 lab=VDD}
-C {lab_pin.sym} 700 990 0 0 {name=l64 lab=EVAL}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 960 0 0 {name=Mev1n
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 960 0 0 {name=l65 lab=eval_n}
-C {lab_pin.sym} 1040 960 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 1040 930 0 0 {name=l67 lab=EVAL}
-C {lab_pin.sym} 1040 990 0 0 {name=l68 lab=VSS}
-T {8 te gates and 16 ff of wire} 1060 1000 0 0 0.2 0.2 {}

@@ -67,7 +67,13 @@ proc read_meas::measure {wave vdd offset offset_rise} {
 
     set half [expr {$vdd / 2}]
     set read_start [expr {$read_cycle * $period}]
+    # the read's own RL rise, which stays up for at least 1 ns, not a glitch at the cycle start
     set rl [wave::must_cross $wave v(rl0) $half rise $read_start]
+    set drop [wave::cross $wave v(rl0) $half fall $rl]
+    while {$drop ne "" && $drop < $rl + 1e-9} {
+        set rl [wave::must_cross $wave v(rl0) $half rise $drop]
+        set drop [wave::cross $wave v(rl0) $half fall $rl]
+    }
     if {$rl > $read_start + $period} {
         error "[dict get $wave path]: the read line does not rise in the read cycle"
     }

@@ -174,6 +174,7 @@ proc timing::measure {wave vdd corner} {
             set wlen_fall [timing::edge $wave wlen fall $early $late $half]
             set wben_fall [timing::edge $wave wben fall $early $late $half]
             set wl_low [expr {max($wlen_fall, $wben_fall)}]
+            set rlen_fall [timing::edge $wave rlen fall $early $late $half]
             timing::add figures wlen_fall [expr {$wlen_fall - $t0}]
             timing::add figures wben_fall [expr {$wben_fall - $t0}]
             timing::add figures wl_low [expr {$wl_low - $t0}]
@@ -188,7 +189,7 @@ proc timing::measure {wave vdd corner} {
             if {[llength $changes] == 0} {
                 error "[dict get $wave path]: no register output changes after [timing::ns $t0] ns"
             }
-            timing::add figures sel_margin [expr {[wave::worst $changes min] - $wl_low}]
+            timing::add figures sel_margin [expr {[wave::worst $changes min] - max($wl_low, $rlen_fall)}]
         }
         set writeback_start {}
 

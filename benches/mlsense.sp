@@ -21,9 +21,11 @@ xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN
 xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN sae_timing clki VSS shel_global_wires
 
 * the sense clock of both latches rises 3.0 ns after the evaluate edge; .control finds the
-* edge, sets tsense and resumes, and a first pulse at 0.4 ns serves the trip search
+* edge, sets tsense and resumes; before the first CLK edge, seven pulses of 0.7 ns serve the
+* trip search
 vtsense tsense 0 0.4
-bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p))
+vtoff toff 0 1.1
+bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p)) * min(1, max(0, (v(toff) * 1e-9 - time) / 100p))
 rsae s_sae SAE 50
 csae SAE VSS 16f
 
@@ -156,31 +158,28 @@ xevalrest13 EVALG VSS shel_eval_rest
 
 xvref vref VDD VSS shel_vref
 
-* trip search source on each match line, opened to 1e15 ohm for the search; every step starts
-* from the same operating point at 0.9 V and then moves to its level
+* trip search source on each match line, opened to 1e15 ohm for the search
 rforce_a ml_a force_a 1
-vforce_a force_a VSS pwl(0 0.9 0.1n 0.9)
+vforce_a force_a VSS 0.9
 rforce_b ml_b force_b 1
-vforce_b force_b VSS pwl(0 0.9 0.1n 0.9)
+vforce_b force_b VSS 0.9
 
 .control
 set num_threads=1
-save v(vdd) v(match_a) v(match_b)
+save v(vdd) v(EVALG) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0_xor_0) v(xrow_b.xpair0_xor_1) v(xrow_b.xpair0_sb1_1)
 
-* bisection of each latch trip on a dc match-line level
+* bisection of each latch trip on a forced match-line level, one sense pulse a step in one
+* run, so that the operating point is solved once
 set lo_a = 0.5
 set hi_a = 1.3
 set lo_b = 0.5
 set hi_b = 1.3
+set mid_a = 0.9
+set mid_b = 0.9
 let step = 0
+stop when time > 1n
+tran 50p 46n
 while step < 7
-  let mid = ($lo_a + $hi_a) / 2
-  set mid_a = "$&mid"
-  let mid = ($lo_b + $hi_b) / 2
-  set mid_b = "$&mid"
-  alter @vforce_a[pwl] = [ 0 0.9 0.1n $mid_a ]
-  alter @vforce_b[pwl] = [ 0 0.9 0.1n $mid_b ]
-  tran 50p 1.2n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set half = "$&half"
   let out_a = v(match_a)[length(v(match_a)) - 1]
@@ -195,8 +194,24 @@ while step < 7
   else
     set lo_b = "$mid_b"
   end
-  destroy all
+  let mid = ($lo_a + $hi_a) / 2
+  set mid_a = "$&mid"
+  let mid = ($lo_b + $hi_b) / 2
+  set mid_b = "$&mid"
   let step = step + 1
+  if step < 7
+    alter vforce_a dc = $mid_a
+    alter vforce_b dc = $mid_b
+    let t_on = step * 1.2 + 0.4
+    let t_off = step * 1.2 + 1.1
+    let t_read = (step * 1.2 + 1.0) * 1e-9
+    alter vtsense dc = $&t_on
+    alter vtoff dc = $&t_off
+    set t_read = "$&t_read"
+    delete all
+    stop when time > $t_read
+    resume
+  end
 end
 let trip = ($lo_a + $hi_a) / 2
 set trip_a = "$&trip"
@@ -211,10 +226,10 @@ echo "v_trip_match = $trip_b"
 alter rforce_a = 1e15
 alter rforce_b = 1e15
 alter vtsense dc = 1e6
+alter vtoff dc = 1e7
 delete all
-save v(EVALG) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0_xor_0) v(xrow_b.xpair0_xor_1) v(xrow_b.xpair0_sb1_1)
 stop when time > 30n
-tran 50p 46n
+resume
 delete all
 stop when v(EVALG) > $half
 resume

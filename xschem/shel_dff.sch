@@ -179,7 +179,7 @@ C {lab_pin.sym} 660 500 0 0 {name=l33 lab=CK}
 C {lab_pin.sym} 700 500 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 700 470 0 0 {name=l35 lab=out_n}
 C {lab_pin.sym} 700 530 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 500 0 0 {name=Cc1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 500 0 0 {name=Cc1 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l37 lab=QN}
 C {lab_pin.sym} 1020 530 0 0 {name=l38 lab=VSS}
 T {fixed load delays both outputs past the fall of wlen and wben, whatever the load} 1060 540 0 0 0.2 0.2 {}

@@ -147,7 +147,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 530 0 0 {name=l28 lab=PREN}
 T {turns pren off as soon as the word is selected for a read} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 500 0 0 {name=Mprp1
-W=3
+W=5
 L=0.15
 nf=1
 mult=1

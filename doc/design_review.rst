@@ -157,3 +157,181 @@ Review of the changed plan
      - WLEN, RLEN and WREN fall from CLK by the shortest path, and the timing bench prints
        the margin.
      - Timing bench (own row ``edge_sel_margin``): 0.010 ns at ff, 0.028 ns at tt, positive but thin.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists and waveforms, rerunning its benches,
+running the whole CI on a clean clone and running the array bench on a table kept apart from
+the project. Results below are from the CI run named in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - R1
+     - The cell neither reads nor compares at ss -40 C 1.62 V: t_read 17.09 ns, because the
+       stored high after the write-back leaves Tc near threshold and the bit line is 60 fF.
+     - fatal
+     - Tc 1.8/1.0 and Tw 2/0.15, the write-back drives a high line to VDD through pMOS, RL
+       is high through the write-back, and the column sense is a clocked latch against a
+       replica reference, so a line must fall by the reference step and the latch offset.
+     - ``make devices`` (table in ``doc/notes.md``), ``read_time`` and the match-line rows at
+       every corner. @R1@
+   * - R2
+     - Three benches judged ss with the fs timing windows.
+     - serious
+     - ``benches/windows.sp`` is gone. The match-line, read and retention benches take every
+       enable from the timing block at their own corner.
+     - Every bench instantiates ``shel_timing``. @R2@
+   * - R3
+     - The whole-macro run was too heavy for CI (7,436 MOS, 5.2 GB, about 25 minutes).
+     - serious
+     - A transistor-level periphery of 3,961 MOS, and ``.ci/run`` sizes its parallel runs to
+       the machine's memory and cores.
+     - The README's times and memory of the CI run. @R3@
+   * - R4
+     - Seven edge rows pending, and the array read 9 trits wrong at fs.
+     - serious
+     - New timing block, every edge row at every corner, line precharge and order rows added.
+     - Rows ``edge_*`` and ``function``. @R4@
+   * - R5
+     - Thin margins: the read clamp 29 mV at fs, ``edge_sel_margin`` 10 ps at ff, and a wide
+       spread of ``ml_match_margin`` at fs.
+     - minor
+     - The clamp keeps the unselected words' XOR precharge on, a sampled row
+       ``read_x_neighbours_mc`` at fs, and ``edge_sel_margin`` at least 0.1 ns, now counting
+       RLEN as well as WLEN and WBEN.
+     - Rows ``read_x_neighbours``, ``read_x_neighbours_mc``, ``edge_sel_margin`` and
+       ``ml_match_margin``. @R5@
+   * - R6
+     - At fs a word that matched in one search and misses in the next still reported a match,
+       because SAE reached only 1.39 to 1.58 V and the output latch did not flip.
+     - serious
+     - The match-line sense has no output latch, MATCH follows the latch in either direction,
+       and ``edge_sae_width`` holds SAE at 0.95 VDD at every corner. The project's table has
+       eight consecutive match, miss and match searches with X trits on the columns.
+     - Rows ``edge_sae_width`` and ``function`` (``tests/cases/routing.case``). @R6@
+   * - R7
+     - The crossings had not been run.
+     - open
+     - ``make crossings`` runs each block's shortest bench at the crossings.
+     - @R7@
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - 11
+     - No Tc meets both the ss read and the X-cell energy.
+     - fatal
+     - Column latch against a tracking reference, less bit-line capacitance, a short line
+       hold (compare start to release about 1.6 ns at tt), and the X budget on the real hold.
+     - ``make devices``, ``read_time`` and ``search_energy``, with ``e_search_nox_pj`` beside
+       it. @11@
+   * - 12
+     - A wide, short Tw gains little in a real write, because the line reaches only the
+       precharge level.
+     - serious
+     - The write-back drives a high line to VDD through pMOS, and the written level is rated by
+       a transient write through the real driver.
+     - ``make devices`` and the read bench's ``v_high``. @12@
+   * - 13
+     - The sense clock at evaluate + 3.0 ns falls after the timing block's release.
+     - serious, fixed by a statement
+     - EVAL and the release stay where the timing block puts them, and the bench says that the
+       latches read an isolated line.
+     - The match-line rows at every corner. @13@
+   * - 14
+     - The CI budget omitted the sampled X-neighbour margin and the clamp fault.
+     - serious
+     - The X-neighbour margin is sampled at fs only, and the clamp fault stays on the unsampled
+       row.
+     - The README's times. @14@
+   * - 15
+     - The suggested model fault cannot be caught by ``model_match_delay``.
+     - serious
+     - The model bench will print its match-line fall with its own row.
+     - Open with the model, in ``signoff/pending``.
+
+Review of the lean periphery
+----------------------------
+
+The plan as changed for the transistor-level periphery (every write through the column
+sense, DIS from the guard, RL high through the write-back, the read clamp by the XOR
+precharge) was read by one reviewer against the specification before design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - L1
+     - A write through the column sense loads the driven line as a read does, so a weak drive
+       latches the wrong code.
+     - serious
+     - The drive pulls a code-1 line to near 0 V and HOLD holds the code-0 line, so the latch
+       sees the full swing.
+     - Read bench, written word read back. @L1@
+   * - L2
+     - DIS while the previous word line is still up discharges a stored high.
+     - fatal
+     - DIS from the guard, once the local WL is below 0.3 V.
+     - Row ``edge_dis_wl``. @L2@
+   * - L3
+     - RL high through the write-back contradicts the row ``edge_writeback_rl``.
+     - note
+     - The row is dropped. The hazard it guarded (a read word's XOR node charging a stored
+       high) is covered by the stored high measured after the refresh in the read bench and
+       by ``edge_writeback_order``.
+     - Row ``edge_writeback_order`` and the read bench's ``v_high``. @L3@
+   * - L4
+     - A stored low beside 15 X words rises once WBEN or the XOR precharge turns on before WL
+       falls.
+     - serious
+     - WL falls at least 0.1 ns before WBEN and the XOR precharge.
+     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. @L4@
+   * - L5
+     - ``read_time`` names an inverter trip, and a clocked latch has none.
+     - note
+     - The read is measured to the reference less the latch's offset bound, as the read
+       bench states.
+     - Rows ``read_time`` and ``colsense_offset``. @L5@
+   * - L6
+     - fs in this kit is slow nMOS, so the locked retention row at fs does not hold the leaky
+       case.
+     - serious
+     - An own row at sf 85 C 1.62 V.
+     - Row ``retention_sf``. @L6@
+   * - L7
+     - Registers that change before WLEN and WBEN fall open the newly selected word.
+     - serious
+     - Register outputs slowed after sampling, margin at least 0.1 ns.
+     - Row ``edge_sel_margin``. @L7@
+   * - L8
+     - The ss window may not hold compare, sense and write-back within 10 ns.
+     - serious
+     - Edge table bounds at ss, and the release before the next CLK.
+     - Rows ``edge_release`` and ``edge_writeback_length``. @L8@
+   * - L9
+     - DRV rising while a word's PREN is still on discharges through Tpre.
+     - serious
+     - Every PREN off before DRV and HOLD rise at compare start.
+     - Row ``edge_compare_order``. @L9@

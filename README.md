@@ -24,8 +24,8 @@ must be refreshed within 1 us.
  +--+-----------+--+   +-----v------+      +-----v-------------+
     | enables   |      | shel_wldrv |      | shel_bldrv x16    |  BL, BLB
     +-----------)----->| x16        |      | precharge, search,|<---------+
-    |           |      +-----+------+      | write, clamp      |          |
-    |           |            | WL RL PREN EVAL +----+----------+          |
+    |           |      +-----+------+      | write, write-back |          |
+    |           |            | WL RL PREN, EVAL +---+----------+          |
     |           |      +-----v----------------------v---------+  ML  +----+------+
     |           |      | shel_row x16: 8 x shel_pair          |----->|shel_mlsense|--> MATCH[15:0]
     |           |      +-----+--------------------------------+      +----^------+
@@ -61,35 +61,27 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the drawn word row is not
-yet simulated in the macro benches),
-taken from the `signoff run signoff/shel.toml` of CI on 2026-12-23, on a clean clone. Mismatch rows have 20 fixed-seed samples a corner.
+The figures below are from the `signoff run` of `.ci/run` on a clean clone of commit
+@COMMIT@ on 2026-12-23, with an empty HOME, on this machine (8 cores, 24 GB, six runs in
+parallel). The periphery is the schematic with estimated wire loads, and every full word row
+in the benches is the drawn row, extracted (capacitance only). Mismatch rows have 20
+fixed-seed samples a corner. Only a run that ends with SIGNOFF PASS is signed off, and this
+one is not: every missed row is listed in `signoff/pending`.
 
-| row | limit | result | corners | bench |
-|---|---|---|---|---|
-| function_typical | 0 wrong checks | 0 of 800 | tt | array |
-| function | 0 wrong checks at every corner | 0 at tt, ff, sf; 9 at fs; 367 at ss (reads) | all five | array |
-| ml_fall | at most 2.0 ns | 0.18 to 0.41 ns; no value at ss | all five | mlsense |
-| sense_settle | at most 3.5 ns | 3.12 to 3.37 ns; no value at ss | all five | mlsense |
-| ml_match_margin | at least 250 mV, mean - 3 sigma, 85 C | met at every corner, worst at fs | all five at 85 C | mlsense |
-| read_time | at most 3.0 ns | 1.05 (ff) to 2.88 ns (sf); 17.09 ns at ss | all five | read |
-| retention | 0 errors after 2 us | 0 | ff, fs | retention |
-| search_energy | at most 25 pJ | 20.95 pJ | tt | energy |
-| model_match_delay | at most 15 % | model not built | | |
-| refresh, reset and flow rows | | logic not built | | |
-| read_x_neighbours (own) | opposite line above trip | 29 mV (fs) to 294 mV (sf) | all five | read |
+@TABLE@
 
-The match-line bench takes the compare window of the timing block at its supply, and at
-1.62 V it takes the fs window (1.8 ns) because a deck cannot tell ss from fs. With that window
-the matched word misreads at ss -40 C, while a run with the ss window of 2.4 ns passed. At ss
-the read is limited by the cell: the stored high after a 3.5 ns write-back is 0.745 V, which
-leaves Tc near threshold. The cycle edges of the timing block are held by the project's own
-`edge_*` rows, and the edges that miss their bound are listed in `signoff/pending` with the
-other open items.
+The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
+`signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the
+row's own match-line fall at tt, ss and ff on the extracted row. It is 96.58 x 6.00 um,
+6.58 um wider than the plan's 90 um (`doc/notes.md`).
 
-The whole CI run took 64 minutes on 8 cores, against an aim of 30 minutes. The time goes mostly to the five whole-macro runs (about 25 minutes each) and the 240 mismatch samples of the match-line and retention benches. Each whole-macro run
-holds about 5.3 GB, so `signoff run` is limited to four runs at a time, and a macro run takes
-about 17 minutes at tt.
+![drawn word row](doc/shel_row.png)
+
+### Run time
+
+@TIME@
+
+The crossings (`make crossings`) were not run on this design.
 
 ## Running it
 
@@ -101,6 +93,8 @@ installs the Debian packages it uses. These commands set it up and run it:
 make main     # netlists the schematics and runs the whole macro at tt, printing match vectors and read-back
 make test     # tcltest cases of the case reader, the reference matcher and the measurements
 make layout   # draws the word row in Magic into build/layout/shel_row.gds, and its picture doc/shel_row.png
+make devices  # written level, read current and X-cell current of the cell through the real driver
+make crossings  # each block's shortest bench at the crossings of the supply and temperature ranges
 ```
 
 `make bench BENCH=read CORNER=ss_n40C_1v62` runs one bench at one corner, and

@@ -47,7 +47,7 @@ Bit-line levels by cycle, for a column with code (D1, D0):
 
 The column sense reads a line as fallen (Q = 1) when it is below its column reference, which
 is discharged and precharged with the lines by equal devices into an equal capacitance per
-unit width and then coupled down by about 0.07 VDD when BLPRE falls. In a write the line
+unit width and then coupled down by a MIM capacitor from BLPRE when BLPRE falls. In a write the line
 driven low therefore latches as 1, and the write-back drives that line high, which stores
 Sb = D. The line of a code bit 0 floats in the drive phase exactly as an unread line does,
 and every word keeps its XOR precharge on, so no cell loads it.
@@ -61,7 +61,7 @@ bound of an earliest one.
 | cycle | edge | tt | ss bound | ff bound |
 |---|---|---|---|---|
 | every | WLEN and WBEN low, previous write-back ends | 0.2 | 0.5 | 0.15 |
-| every | SELR and D change | at least 0.1 after WLEN and WBEN low | same | same |
+| every | SELR and D change | at least 0.1 after WLEN, WBEN and RLEN low | same | same |
 | read, write, refresh | RDLAT low, column latches reset | at least 0.1 after WLEN and WBEN low | | |
 | every | line drive starts (BLPRE, or DIS), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
 | read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | | | |
@@ -70,6 +70,7 @@ bound of an earliest one.
 | search | release: EVALG low, then DRV and HOLD low and BLPRE high | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
 | search | SAE low at the evaluate edge, SAE high | evaluate + 1.9 | MATCH settled by 9.5 | at least ML fall + 0.3 after evaluate |
 | read, write, refresh | PRE high after DIS, once the lines are precharged | | | |
+| read, write, refresh | BLPRE high after DIS (50 % to 50 %) | at least 0.45 | at least 0.7 at 1.62 V | at least 0.45 |
 | read, refresh | RL high (the selected word's PREN high first), BLPRE low | 1.0 | 2.2 | |
 | write | BLPRE low, then DRV high, with RL low in every word | 1.0 | 2.2 | |
 | read, write, refresh | RDLAT high, column latches decide | at least RL + 1.9 | at least RL + 3.8 | at least RL + read + 0.3 |

@@ -5,18 +5,23 @@
 ### Macro periphery at transistor level
 The bit-line drivers, column senses, word-line drivers, input registers and timing block are
 drawn from single devices, sized for their loads, instead of kit standard cells. A whole-macro
-run then holds about 0.8 MB a device for under 4,000 devices. The budget by block:
+run then holds about 0.8 MB a device for under 4,000 devices. The counts, from the netlists
+that `make netlist` writes:
 
-| block | count | devices each | devices |
+| block | count | MOS each | MOS |
 |---|---|---|---|
 | shel_pair | 128 | 15 | 1,920 |
-| shel_mlsense | 16 | 14 | 224 |
-| shel_wldrv | 16 | 18 | 288 |
+| shel_mlsense | 16 | 16 | 256 |
+| shel_wldrv | 16 | 13 | 208 |
 | shel_bldrv | 16 | 20 | 320 |
 | shel_colsense, with its column reference | 16 | 30 | 480 |
-| shel_dff (SEL, D) | 48 | 10 to 12 | 544 |
-| shel_timing, with its request registers | 1 | about 150 | 150 |
-| total | | | about 3,930 |
+| shel_dff (SEL, D) | 48 | 11 | 528 |
+| shel_timing, with its request registers | 1 | 253 | 253 |
+| total | | | 3,965 |
+
+The evaluate line of every row is driven straight from the timing block's EVALG output
+(about 620 fF), so the word-line driver carries no evaluate buffer. The register's output
+delay comes from a 3.6 x 3.6 um MIM capacitor on QN, not a MOS capacitor.
 
 ### Written high and the write path
 A stored high written through the nMOS access device from a line at the nMOS precharge level
@@ -59,8 +64,8 @@ cross-coupled nMOS, an equaliser across the internal nodes) against a column ref
 instead of an inverter. The reference is a replica line with lvt pull-up and discharge
 devices twice the line's, into a MIM capacitance twice the line's, so that it tracks the
 precharge level and its slow subthreshold tail at every corner, with the kickback of its two
-latches matching a line's one. A MIM capacitor from BLPRE couples it down by about 0.05 VDD
-when the precharge ends. A line must then fall by that step plus the latch offset, under
+latches matching a line's one. A 3.1 x 3.1 um MIM capacitor from BLPRE couples it down when
+the precharge ends, so that it sits below a line that was precharged and left floating. A line must then fall by that step plus the latch offset, under
 120 mV, instead of the 250 mV to the first inverter's trip. The column latch decides on the
 rising edge of RDLAT and holds its outputs while RDLAT is high, which lasts until the next
 read or write resets it, so no output latch is needed. `read_time` is measured to the
@@ -128,7 +133,19 @@ leakier case.
 The match-line, read and retention benches take every enable from the timing block at their
 own corner, driven by CLK and the request pins through kit inverters. The match-line bench
 finds the evaluate edge in a short first run and then places the sense clock 3.0 ns after it
-from a source, because the row states the sense clock against the evaluate edge.
+from a source, because the row states the sense clock against the evaluate edge. EVAL and
+the line release stay where the timing block puts them, so the latches read an isolated
+match line. Every step of the latch's trip search starts from the same operating point, with
+the match line forced to 0.9 V, and then moves the line to its level, because an operating
+point per level failed to converge for some mismatch samples and then ran for 20 minutes.
+
+### Drawn row in the benches
+Every full word row in the benches is the extracted row (capacitance only), which carries its
+own ML, WL, RL, PREN and EVAL wires and its segment of each bit line. A bench that reduces a
+word to one pair keeps that word's estimated row wires, and `shel_column_segments` adds
+1.5 fF a word to each line for the words that have no row, as the drawn row has. The column
+wire outside the rows, to the drivers and the sense, is 4 fF a line. A reduced word's
+evaluate line is estimated as 36 fF (`shel_eval_rest`).
 
 ## Design failures
 
@@ -204,12 +221,38 @@ spacing rule), and the sense needs about 8.5 um, because its vertical metal3 lin
 Extracted row lines carry 22 to 31 fF each (ML 26.9, WL 31.4, RL 22.6, PREN 22.1, EVAL 22.8),
 against the 16 fF of the estimate, and each bit-line segment 1.5 fF.
 
+### Lean timing block, register and word-line driver
+
+Figures are from the timing bench (`signoff sim signoff/shel.toml timing --corner C`) on the
+schematic, or from the read bench where the row says so.
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| shel_timing | every write latched X in the read bench at tt (lines 0.86 V against a reference of 0.98 V) | BLPRE was high for 0.25 ns, and the line pull-up's gate charge pulled each still-charging line down by about 0.16 V when it fell | BLPRE high for 0.53 ns at tt and 0.73 ns at ss (rows `edge_line_precharge`, `edge_line_precharge_slow`); RL rises during the precharge to keep RL within its bound |
+| shel_timing | PRECHN fell at the release, 1.3 ns before SAE at tt, so the match line was precharged before it was sensed | PRECHN gated by the release chain | PRECHN stays high until the search ends |
+| shel_timing | RDLAT glitched low in a search after a write (0.27 to 0.51 ns after CLK, tt) | line_op, decoded from the request registers, falls 0.21 ns after CLK | the RDLAT gate takes the guard, and the prepare window takes the search request |
+| shel_timing | search precharge only 0.2 ns after a write | the write-back latch node (about 300 fF of gate) resets slowly | the clocked pull-down of the XOR precharge gate kept |
+| shel_timing | BLPRE never rose in a read | the new RC stage too short | L 20 um into a 3.5 um MIM |
+| shel_timing | RDLAT 2 ns late at tt | junction capacitance of a diffusion resistor on the capture node | the resistor stage removed, the buffer restored |
+| shel_timing | RDLAT to write-back 0.93 ns at tt | one shared pull-up stack for WLEN and WBEN | separate stacks |
+| shel_timing | write-back 0.48 ns short at ss | capture delay stretched too little at ss | capture capacitor 3.5 um, long-channel stage L = 1.5 um |
+| shel_dff | lost samples at ss with the pin hold of 0.13 ns in the bench | the slave discharge was cut off when the master fell | the clock buffer enlarged and the bench's hold at 0.15 ns |
+| shel_timing | RL never fell in a read after a refresh at ss | the start pulse, timed from the register clock, was too short | timed from CLK through two inverters |
+| shel_timing | the newly selected word's RL rose to 1.31 V for 0.4 ns at the start of a read after a write (read bench, ss) | RLEN, held high through the write-back, fell at the same time as the registered select changed (0.009 ns after at tt, 0.01 ns before at ff and ss, once `edge_sel_margin` counts RLEN) | RLEN is pulled low by clocked stacks with WLEN at the CLK rise, and the write-back latch's reset pMOS is 16 um to carry the added gate load: the select changes 0.112 ns after RLEN at ff, 0.177 ns at tt and 0.286 ns at ss (timing bench); the register's MIM grew to 3.6 um for the ff margin |
+| shel_timing | PREN rose 0.013 ns after DRV at tt and 0.02 ns at ff (`edge_compare_order`) once the extracted row loaded PREN | the row's PREN wire is 22 fF against the 16 fF estimate | PREN pull-up in the word-line driver 5 um: 0.013 ns before DRV at tt, 0.005 ns at ff |
+| shel_timing | the read precharge was 0.443 ns at ff against 0.45 ns | RC stage | the RC stage's resistor 21 um long: 0.46 ns at ff |
+| shel_colsense | the code-0 line sat 6 mV below the column reference at RDLAT in a write (read bench, tt), so writes latched X at tt, sf and fs | with the longer precharge the reference settles only about 50 mV under the line, and the held line drops about 58 mV while the other line is driven | the reference step doubled (MIM 3.1 x 3.1 um): no wrong read trit at any corner (read bench) |
+| mlsense bench | one sample's run took 20 minutes | an operating point per trip-search level failed to converge | every level starts from the same forced operating point |
+
 ## Missed limits and attempts
 
-| row | best figure (CI run, schematic) | attempts so far |
+Best figures are from the CI run named in the README (schematic periphery, extracted row).
+
+| row | best figure | attempts so far |
 |---|---|---|
-| read_time at ss -40 C | 17.09 ns against 3.0 ns | 1: a 2/1 Tc, which lowered the stored high by 130 mV through gate coupling and was reverted |
-| ml_fall, sense_settle at ss -40 C | no value, matched word misreads | 1: the compare window of the timing block at 1.62 V (fs, 1.8 ns) in place of the tt window; a scratch run with the ss window (2.4 ns) passed |
-| function at ss and fs | 367 and 9 wrong checks | 0 beyond the read and clamp work above |
+| read_time at ss -40 C | @RT@ | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to @RTS@ |
+| function at tt and ff | @FN@ | 1: the line precharge lengthened to 0.53 ns at tt; 2: the reference step doubled, which made every read of the read bench right at every corner but left wrong writes in the array |
+| ml_fall, sense_settle, ml_match_margin at tt, ff, sf and fs | @ML@ | as function, the single-mismatch word is written wrong there |
+| edge_line_precharge_slow at sf and fs | @LP@ against 0.7 ns | 1: the RC stage lengthened to L 20 um (0.59 and 0.56 ns); 2: L 21 um |
 
 Fewer than three attempts are recorded for each, so none of these is claimed out of reach.

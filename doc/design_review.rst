@@ -163,7 +163,8 @@ Review of the first circuit
 
 The first circuit was reviewed by reading its netlists and waveforms, rerunning its benches,
 running the whole CI on a clean clone and running the array bench on a table kept apart from
-the project. Results below are from the CI run named in the README unless another run is named.
+the project. Results below name their run: the CI run of commit 97540dd, which was stopped after its
+whole-macro runs, or a ``signoff sim`` run of one bench.
 
 .. list-table::
    :header-rows: 1
@@ -182,24 +183,24 @@ the project. Results below are from the CI run named in the README unless anothe
        is high through the write-back, and the column sense is a clocked latch against a
        replica reference, so a line must fall by the reference step and the latch offset.
      - ``make devices`` (table in ``doc/notes.md``), ``read_time`` and the match-line rows at
-       every corner. @R1@
+       every corner. Read bench at all five corners: no wrong read trit, but t_read 3.75 ns at ss (open in ``signoff/pending``). Match-line bench at ss: 0.45 to 0.60 ns fall, margin 466 to 577 mV.
    * - R2
      - Three benches judged ss with the fs timing windows.
      - serious
      - ``benches/windows.sp`` is gone. The match-line, read and retention benches take every
        enable from the timing block at their own corner.
-     - Every bench instantiates ``shel_timing``. @R2@
+     - Every bench instantiates ``shel_timing``. Done.
    * - R3
      - The whole-macro run was too heavy for CI (7,436 MOS, 5.2 GB, about 25 minutes).
      - serious
      - A transistor-level periphery of 3,961 MOS, and ``.ci/run`` sizes its parallel runs to
        the machine's memory and cores.
-     - The README's times and memory of the CI run. @R3@
+     - The README's times and memory of the CI run. 3,974 MOS. One whole-macro run at tt: 18.1 minutes and 3.51 GB (scratch run with ``/usr/bin/time``), 19 to 23 minutes in the CI run of commit 97540dd; open against 12 minutes, and the CI estimate of about 380 CPU minutes is open against 150 (``signoff/pending``).
    * - R4
      - Seven edge rows pending, and the array read 9 trits wrong at fs.
      - serious
      - New timing block, every edge row at every corner, line precharge and order rows added.
-     - Rows ``edge_*`` and ``function``. @R4@
+     - Rows ``edge_*`` and ``function``. Timing bench: every edge row met at tt, ff and ss on the present commit, and at sf and fs on the previous one except ``edge_line_precharge_slow``. Array bench, CI run of commit 97540dd: 0 wrong checks at ss and fs, 6 at tt, 38 at sf, 95 at ff (open).
    * - R5
      - Thin margins: the read clamp 29 mV at fs, ``edge_sel_margin`` 10 ps at ff, and a wide
        spread of ``ml_match_margin`` at fs.
@@ -208,7 +209,7 @@ the project. Results below are from the CI run named in the README unless anothe
        ``read_x_neighbours_mc`` at fs, and ``edge_sel_margin`` at least 0.1 ns, now counting
        RLEN as well as WLEN and WBEN.
      - Rows ``read_x_neighbours``, ``read_x_neighbours_mc``, ``edge_sel_margin`` and
-       ``ml_match_margin``. @R5@
+       ``ml_match_margin``. ``edge_sel_margin`` 0.112 ns at ff, 0.177 ns at tt, 0.286 ns at ss. ``read_x_neighbours`` misses at every corner (35 to 125 mV, open); the sampled row is not yet run.
    * - R6
      - At fs a word that matched in one search and misses in the next still reported a match,
        because SAE reached only 1.39 to 1.58 V and the output latch did not flip.
@@ -216,12 +217,12 @@ the project. Results below are from the CI run named in the README unless anothe
      - The match-line sense has no output latch, MATCH follows the latch in either direction,
        and ``edge_sae_width`` holds SAE at 0.95 VDD at every corner. The project's table has
        eight consecutive match, miss and match searches with X trits on the columns.
-     - Rows ``edge_sae_width`` and ``function`` (``tests/cases/routing.case``). @R6@
+     - Rows ``edge_sae_width`` and ``function`` (``tests/cases/routing.case``). ``edge_sae_width`` met at tt, ff and ss (timing bench, present commit) and at sf and fs (commit 97540dd). The array bench still gives false matches at tt, sf and ff (open).
    * - R7
      - The crossings had not been run.
      - open
      - ``make crossings`` runs each block's shortest bench at the crossings.
-     - @R7@
+     - Not run on the present design (``signoff/pending``).
 
 Review of the revised plan
 --------------------------
@@ -241,26 +242,26 @@ Review of the revised plan
      - Column latch against a tracking reference, less bit-line capacitance, a short line
        hold (compare start to release about 1.6 ns at tt), and the X budget on the real hold.
      - ``make devices``, ``read_time`` and ``search_energy``, with ``e_search_nox_pj`` beside
-       it. @11@
+       it. ``read_time`` missed at ss only (3.75 ns); ``search_energy`` not yet rerun.
    * - 12
      - A wide, short Tw gains little in a real write, because the line reaches only the
        precharge level.
      - serious
      - The write-back drives a high line to VDD through pMOS, and the written level is rated by
        a transient write through the real driver.
-     - ``make devices`` and the read bench's ``v_high``. @12@
+     - ``make devices`` and the read bench's ``v_high``. Read bench stored high after the refresh: 0.82 V at ss, 1.08 V at tt.
    * - 13
      - The sense clock at evaluate + 3.0 ns falls after the timing block's release.
      - serious, fixed by a statement
      - EVAL and the release stay where the timing block puts them, and the bench says that the
        latches read an isolated line.
-     - The match-line rows at every corner. @13@
+     - The match-line rows at every corner. The timing block now holds the match lines evaluated until the next CLK rise, because a sense clock at evaluate + 3.0 ns had read precharged lines at tt and ff. Match-line bench met at ff and ss; one of two samples gives no value at tt (open).
    * - 14
      - The CI budget omitted the sampled X-neighbour margin and the clamp fault.
      - serious
      - The X-neighbour margin is sampled at fs only, and the clamp fault stays on the unsampled
        row.
-     - The README's times. @14@
+     - The README's times. Open: the estimate is about 380 CPU minutes against 150.
    * - 15
      - The suggested model fault cannot be caught by ``model_match_delay``.
      - serious
@@ -289,49 +290,49 @@ precharge) was read by one reviewer against the specification before design work
      - serious
      - The drive pulls a code-1 line to near 0 V and HOLD holds the code-0 line, so the latch
        sees the full swing.
-     - Read bench, written word read back. @L1@
+     - Read bench, written word read back. Read bench, no wrong read trit at any corner after the reference step was doubled.
    * - L2
      - DIS while the previous word line is still up discharges a stored high.
      - fatal
      - DIS from the guard, once the local WL is below 0.3 V.
-     - Row ``edge_dis_wl``. @L2@
+     - Row ``edge_dis_wl``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd.
    * - L3
      - RL high through the write-back contradicts the row ``edge_writeback_rl``.
      - note
      - The row is dropped. The hazard it guarded (a read word's XOR node charging a stored
        high) is covered by the stored high measured after the refresh in the read bench and
        by ``edge_writeback_order``.
-     - Row ``edge_writeback_order`` and the read bench's ``v_high``. @L3@
+     - Row ``edge_writeback_order`` and the read bench's ``v_high``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd; stored high 0.82 V at ss.
    * - L4
      - A stored low beside 15 X words rises once WBEN or the XOR precharge turns on before WL
        falls.
      - serious
      - WL falls at least 0.1 ns before WBEN and the XOR precharge.
-     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. @L4@
+     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd; stored low 152 mV at tt and 248 mV at ff after the refresh (read bench), to be explained.
    * - L5
      - ``read_time`` names an inverter trip, and a clocked latch has none.
      - note
      - The read is measured to the reference less the latch's offset bound, as the read
        bench states.
-     - Rows ``read_time`` and ``colsense_offset``. @L5@
+     - Rows ``read_time`` and ``colsense_offset``. Stated in the read bench.
    * - L6
      - fs in this kit is slow nMOS, so the locked retention row at fs does not hold the leaky
        case.
      - serious
      - An own row at sf 85 C 1.62 V.
-     - Row ``retention_sf``. @L6@
+     - Row ``retention_sf``. Not yet run on the present design.
    * - L7
      - Registers that change before WLEN and WBEN fall open the newly selected word.
      - serious
      - Register outputs slowed after sampling, margin at least 0.1 ns.
-     - Row ``edge_sel_margin``. @L7@
+     - Row ``edge_sel_margin``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd, now counting RLEN.
    * - L8
      - The ss window may not hold compare, sense and write-back within 10 ns.
      - serious
      - Edge table bounds at ss, and the release before the next CLK.
-     - Rows ``edge_release`` and ``edge_writeback_length``. @L8@
+     - Rows ``edge_release`` and ``edge_writeback_length``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd.
    * - L9
      - DRV rising while a word's PREN is still on discharges through Tpre.
      - serious
      - Every PREN off before DRV and HOLD rise at compare start.
-     - Row ``edge_compare_order``. @L9@
+     - Row ``edge_compare_order``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd after the PREN pull-up grew to 5 um.

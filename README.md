@@ -61,14 +61,23 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` on a clean clone of commit
-@COMMIT@ on 2026-12-23, with an empty HOME, on this machine (8 cores, 24 GB, six runs in
-parallel). The periphery is the schematic with estimated wire loads, and every full word row
-in the benches is the drawn row, extracted (capacitance only). Mismatch rows have 20
-fixed-seed samples a corner. Only a run that ends with SIGNOFF PASS is signed off, and this
-one is not: every missed row is listed in `signoff/pending`.
+No complete CI run of the present commit has finished yet, so nothing here is signed off, and
+every open row is listed in `signoff/pending`. The figures name their run: the CI run of
+commit 97540dd (`.ci/run` on a clean clone with an empty HOME, 8 cores and 24 GB, six runs in
+parallel), stopped after its whole-macro runs, or a `signoff sim` run of one bench with 2
+mismatch samples on the present commit. The periphery is the schematic with estimated wire
+loads, and every full word row in the benches is the drawn row, extracted (capacitance only).
 
-@TABLE@
+| row | limit | result | run |
+|---|---|---|---|
+| function_typical | 0 wrong checks | 6 of 928 at tt | CI, 97540dd |
+| function | 0 wrong checks at every corner | 0 at ss and fs, 6 at tt, 38 at sf, 95 at ff | CI, 97540dd |
+| ml_fall | at most 2.0 ns | 0.23 to 0.24 ns at ff, 0.45 to 0.60 ns at ss; no value in one of two samples at tt | signoff sim; ss from the CI runs of e09f711 and 97540dd (22 samples) |
+| sense_settle | at most 3.5 ns | 3.16 to 3.21 ns at ff, 3.28 to 3.32 ns at ss; no value at tt | as ml_fall |
+| ml_match_margin | at least 250 mV, 85 C | 516 mV at tt, 467 mV at ff (3 sigma of 2 samples); 466 mV at ss (signoff sim of dd16514) | signoff sim |
+| read_time | at most 3.0 ns | 3.75 ns at ss, 0.08 to 1.53 ns elsewhere, every read trit right | signoff sim, 1 run a corner, e09f711 |
+| edge rows (own) | edge table | every row met at tt, ff and ss; at sf and fs all but `edge_line_precharge_slow` (0.62 and 0.59 ns against 0.7) | signoff sim; sf and fs on 97540dd |
+| retention, search_energy, read_x_neighbours_mc, retention_sf | | not yet rerun on the present design | |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
 `signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the
@@ -79,7 +88,12 @@ row's own match-line fall at tt, ss and ff on the extracted row. It is 96.58 x 6
 
 ### Run time
 
-@TIME@
+In the CI run of commit 97540dd each whole-macro run took 19 to 23 minutes and a match-line
+sample about 52 s, with six runs in parallel. A single whole-macro run at tt took 18.1
+minutes and held 3.51 GB (`/usr/bin/time -v signoff sim signoff/shel.toml array`, before the
+last timing changes), against the aims of 12 minutes and 3.5 GB. At those rates the whole CI
+takes about 380 CPU minutes, against the aim of 150, so it would not finish on a 2-core
+machine. The shortfall is listed in `signoff/pending`.
 
 The crossings (`make crossings`) were not run on this design.
 

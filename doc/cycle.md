@@ -62,11 +62,12 @@ bound of an earliest one.
 |---|---|---|---|---|
 | every | WLEN and WBEN low, previous write-back ends | 0.2 | 0.5 | 0.15 |
 | every | SELR and D change | at least 0.1 after WLEN, WBEN and RLEN low | same | same |
+| every | PRECHN low, match lines precharged, after a search that held them evaluated | at CLK rise | | |
 | read, write, refresh | RDLAT low, column latches reset | at least 0.1 after WLEN and WBEN low | | |
 | every | line drive starts (BLPRE, or DIS), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
 | read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | | | |
 | search | compare: BLPRE low, every PREN high, then DRV and HOLD high | 0.9 | 2.0 | precharge at least 0.5 ns long |
-| search | evaluate edge: PRECHN high, then EVALG high | 2.0 | compare at least 2.4 ns | compare at least 0.7 ns |
+| search | evaluate edge: PRECHN high (held to the next CLK rise), then EVALG high | 2.0 | compare at least 2.4 ns | compare at least 0.7 ns |
 | search | release: EVALG low, then DRV and HOLD low and BLPRE high | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
 | search | SAE low at the evaluate edge, SAE high | evaluate + 1.9 | MATCH settled by 9.5 | at least ML fall + 0.3 after evaluate |
 | read, write, refresh | PRE high after DIS, once the lines are precharged | | | |

@@ -16,8 +16,8 @@ that `make netlist` writes:
 | shel_bldrv | 16 | 20 | 320 |
 | shel_colsense, with its column reference | 16 | 30 | 480 |
 | shel_dff (SEL, D) | 48 | 11 | 528 |
-| shel_timing, with its request registers | 1 | 253 | 253 |
-| total | | | 3,965 |
+| shel_timing, with its request registers | 1 | 262 | 262 |
+| total | | | 3,974 |
 
 The evaluate line of every row is driven straight from the timing block's EVALG output
 (about 620 fF), so the word-line driver carries no evaluate buffer. The register's output
@@ -242,6 +242,7 @@ schematic, or from the read bench where the row says so.
 | shel_timing | PREN rose 0.013 ns after DRV at tt and 0.02 ns at ff (`edge_compare_order`) once the extracted row loaded PREN | the row's PREN wire is 22 fF against the 16 fF estimate | PREN pull-up in the word-line driver 5 um: 0.013 ns before DRV at tt, 0.005 ns at ff |
 | shel_timing | the read precharge was 0.443 ns at ff against 0.45 ns | RC stage | the RC stage's resistor 21 um long: 0.46 ns at ff |
 | shel_colsense | the code-0 line sat 6 mV below the column reference at RDLAT in a write (read bench, tt), so writes latched X at tt, sf and fs | with the longer precharge the reference settles only about 50 mV under the line, and the held line drops about 58 mV while the other line is driven | the reference step doubled (MIM 3.1 x 3.1 um): no wrong read trit at any corner (read bench) |
+| shel_timing | the match-line bench's single-mismatch word read as a match at tt and ff (every sample) | PRECHN fell 0.69 ns after the timing block's own SAE, at evaluate + 2.7 ns at tt, so the bench's sense clock at evaluate + 3.0 ns read precharged lines | a latch holds PRECHN high from the evaluate edge to the next CLK rise, and the evaluate gate also takes the compare window so that EVALG does not rise again: ff met (0.23 to 0.24 ns fall, 3.16 to 3.21 ns settle, 2 samples) |
 | mlsense bench | one sample's run took 20 minutes | an operating point per trip-search level failed to converge | every level starts from the same forced operating point |
 
 ## Missed limits and attempts
@@ -250,9 +251,9 @@ Best figures are from the CI run named in the README (schematic periphery, extra
 
 | row | best figure | attempts so far |
 |---|---|---|
-| read_time at ss -40 C | @RT@ | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to @RTS@ |
-| function at tt and ff | @FN@ | 1: the line precharge lengthened to 0.53 ns at tt; 2: the reference step doubled, which made every read of the read bench right at every corner but left wrong writes in the array |
-| ml_fall, sense_settle, ml_match_margin at tt, ff, sf and fs | @ML@ | as function, the single-mismatch word is written wrong there |
-| edge_line_precharge_slow at sf and fs | @LP@ against 0.7 ns | 1: the RC stage lengthened to L 20 um (0.59 and 0.56 ns); 2: L 21 um |
+| read_time at ss -40 C | 3.75 ns against 3.0 ns (read bench, `signoff sim`, before the match-line precharge change) | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled |
+| function at tt and ff | 6 wrong checks of 928 at tt, 95 at ff, 38 at sf, 0 at ss and fs (CI run of commit 97540dd) | 1: the line precharge lengthened to 0.53 ns at tt; 2: the reference step doubled, which made every read of the read bench right at every corner but left wrong writes in the array |
+| ml_fall and sense_settle at tt | no value at tt in one of two samples (XOR node of the mismatching cell at 1.04 V at compare start); met at ff and ss | 1: the match lines held evaluated until the next CLK rise, which fixed ff (the bench's sense clock at evaluate + 3.0 ns had read lines already precharged again) |
+| edge_line_precharge_slow at sf and fs | 0.62 and 0.59 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um (0.59 and 0.56 ns); 2: L 21 um |
 
 Fewer than three attempts are recorded for each, so none of these is claimed out of reach.

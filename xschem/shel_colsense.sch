@@ -575,4 +575,4 @@ T {twice the line capacitance less its own devices, 10 % heavy so it does not le
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 450 0 0 {name=Cstep model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 420 0 0 {name=l123 lab=ref}
 C {lab_pin.sym} 3600 480 0 0 {name=l124 lab=BLPRE}
-T {couples the reference below a floating line as blpre falls, about twice the line pull-up's own kick} 3660 440 0 0 0.2 0.2 {}
+T {couples the reference below a floating line as blpre falls} 3660 440 0 0 0.2 0.2 {}

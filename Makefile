@@ -76,10 +76,11 @@ devices: netlist
 signoff: all
 	signoff run $(CONFIG)
 
-# each block's shortest bench once at the crossings of the specification's ranges
+# each block's shortest bench at the crossings of the specification's ranges, with the two
+# mismatch samples that signoff takes at least for a sampled row
 CROSSINGS := ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_rclow,ff_85C_1v98_rchigh
 crossings: all
-	signoff sim benches/crossings.toml mlsense read colsense timing --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml mlsense read colsense timing --corner $(CROSSINGS) --samples 2 \
 	    --out build/signoff/crossings 2>&1 | tee build/crossings.log
 
 pending:

@@ -61,17 +61,17 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-No complete CI run of the present commit has finished yet, so nothing here is signed off, and
-every open row is listed in `signoff/pending`. The figures name their run: the CI run of
-commit 97540dd (`.ci/run` on a clean clone with an empty HOME, 8 cores and 24 GB, six runs in
-parallel), stopped after its whole-macro runs, or a `signoff sim` run of one bench with 2
-mismatch samples on the present commit. The periphery is the schematic with estimated wire
+No complete CI run of the present circuits has finished yet, so nothing here is signed off,
+and every open row is listed in `signoff/pending`. The figures name their run: a CI run
+(`.ci/run` on a clean clone with an empty HOME, 8 cores and 24 GB, six runs in parallel) of
+commit 6ba1f3a, which holds the present circuits, read once its whole-macro runs had ended, or
+of the earlier commits named, or a `signoff sim` run of one bench with 2 mismatch samples. The periphery is the schematic with estimated wire
 loads, and every full word row in the benches is the drawn row, extracted (capacitance only).
 
 | row | limit | result | run |
 |---|---|---|---|
-| function_typical | 0 wrong checks | 6 of 928 at tt | CI, 97540dd |
-| function | 0 wrong checks at every corner | 0 at ss and fs, 6 at tt, 38 at sf, 95 at ff | CI, 97540dd |
+| function_typical | 0 wrong checks | 48 of 928 at tt | CI, 6ba1f3a |
+| function | 0 wrong checks at every corner | 0 at ss and fs, 16 at sf, 48 at tt, 145 at ff | CI, 6ba1f3a |
 | ml_fall | at most 2.0 ns | 0.23 to 0.24 ns at ff, 0.45 to 0.60 ns at ss; no value in one of two samples at tt | signoff sim; ss from the CI runs of e09f711 and 97540dd (22 samples) |
 | sense_settle | at most 3.5 ns | 3.16 to 3.21 ns at ff, 3.28 to 3.32 ns at ss; no value at tt | as ml_fall |
 | ml_match_margin | at least 250 mV, 85 C | 516 mV at tt, 467 mV at ff (3 sigma of 2 samples); 466 mV at ss (signoff sim of dd16514) | signoff sim |

@@ -252,7 +252,7 @@ Best figures are from the CI run named in the README (schematic periphery, extra
 | row | best figure | attempts so far |
 |---|---|---|
 | read_time at ss -40 C | 3.75 ns against 3.0 ns (read bench, `signoff sim`, before the match-line precharge change) | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled |
-| function at tt and ff | 6 wrong checks of 928 at tt, 95 at ff, 38 at sf, 0 at ss and fs (CI run of commit 97540dd) | 1: the line precharge lengthened to 0.53 ns at tt; 2: the reference step doubled, which made every read of the read bench right at every corner but left wrong writes in the array |
+| function at tt, sf and ff | 6 wrong checks of 928 at tt, 38 at sf, 95 at ff, 0 at ss and fs (CI run of commit 97540dd); 48, 16 and 145 once the match lines are held evaluated to the next CLK rise (CI run of 6ba1f3a) | 1: the line precharge lengthened to 0.53 ns at tt; 2: the reference step doubled, which made every read of the read bench right at every corner but left wrong writes in the array |
 | ml_fall and sense_settle at tt | no value at tt in one of two samples (XOR node of the mismatching cell at 1.04 V at compare start); met at ff and ss | 1: the match lines held evaluated until the next CLK rise, which fixed ff (the bench's sense clock at evaluate + 3.0 ns had read lines already precharged again) |
 | edge_line_precharge_slow at sf and fs | 0.62 and 0.59 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um (0.59 and 0.56 ns); 2: L 21 um |
 

@@ -200,7 +200,7 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
      - Seven edge rows pending, and the array read 9 trits wrong at fs.
      - serious
      - New timing block, every edge row at every corner, line precharge and order rows added.
-     - Rows ``edge_*`` and ``function``. Timing bench: every edge row met at tt, ff and ss on the present commit, and at sf and fs on the previous one except ``edge_line_precharge_slow``. Array bench, CI run of commit 97540dd: 0 wrong checks at ss and fs, 6 at tt, 38 at sf, 95 at ff (open).
+     - Rows ``edge_*`` and ``function``. Timing bench: every edge row met at tt, ff and ss on the present commit, and at sf and fs on the previous one except ``edge_line_precharge_slow``. Array bench, CI run of commit 6ba1f3a: 0 wrong checks at ss and fs, 16 at sf, 48 at tt, 145 at ff (open).
    * - R5
      - Thin margins: the read clamp 29 mV at fs, ``edge_sel_margin`` 10 ps at ff, and a wide
        spread of ``ml_match_margin`` at fs.

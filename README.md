@@ -77,7 +77,8 @@ loads, and every full word row in the benches is the drawn row, extracted (capac
 | ml_match_margin | at least 250 mV, 85 C | 516 mV at tt, 467 mV at ff (3 sigma of 2 samples); 466 mV at ss (signoff sim of dd16514) | signoff sim |
 | read_time | at most 3.0 ns | 3.75 ns at ss, 0.08 to 1.53 ns elsewhere, every read trit right | signoff sim, 1 run a corner, e09f711 |
 | edge rows (own) | edge table | every row met at tt, ff and ss; at sf and fs all but `edge_line_precharge_slow` (0.62 and 0.59 ns against 0.7) | signoff sim; sf and fs on 97540dd |
-| retention, search_energy, read_x_neighbours_mc, retention_sf | | not yet rerun on the present design | |
+| retention | 0 errors after 2 us | 48 to 52 at ff | signoff sim, present circuits |
+| search_energy, read_x_neighbours_mc, retention_sf | | not yet rerun on the present design | |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
 `signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the

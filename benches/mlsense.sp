@@ -29,27 +29,29 @@ bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p)) * min(
 rsae s_sae SAE 50
 csae SAE VSS 16f
 
-* select and data, changed by the registers 0.4 ns after each CLK rise
-vselb s_selb 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd})
-xselb s_selb VSS VSS VDD VDD SEL_B sky130_fd_sc_hd__inv_2
+* select and data pins, set up 5 ns before the CLK rise that their registers sample on
+vselb s_selb 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd})
+xselb s_selb VSS VSS VDD VDD pin_SEL_B sky130_fd_sc_hd__inv_2
+xreg_SEL_B CLKI pin_SEL_B SEL_B SEL_B_n VDD VSS shel_dff
 xselbw SEL_B VSS shel_bit_wire
-vsela s_sela 0 pwl(0 {vdd} 20.4n {vdd} 20.5n 0 30.4n 0 30.5n {vdd})
-xsela s_sela VSS VSS VDD VDD SEL_A sky130_fd_sc_hd__inv_2
+vsela s_sela 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd})
+xsela s_sela VSS VSS VDD VDD pin_SEL_A sky130_fd_sc_hd__inv_2
+xreg_SEL_A CLKI pin_SEL_A SEL_A SEL_A_n VDD VSS shel_dff
 xselaw SEL_A VSS shel_bit_wire
 
 * trit code of columns 0 and 1: word b and the loads x then 0, word a 1 then 0, key 0 then 0
-vd1_0 s_d1_0 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd} 30.4n {vdd} 30.5n 0)
-xd1_0 s_d1_0 VSS VSS VDD VDD d1_0 sky130_fd_sc_hd__inv_2
-xd1n_0 d1_0 VSS VSS VDD VDD d1n_0 sky130_fd_sc_hd__inv_1
-vd0_0 s_d0_0 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 30.4n 0 30.5n {vdd})
-xd0_0 s_d0_0 VSS VSS VDD VDD d0_0 sky130_fd_sc_hd__inv_2
-xd0n_0 d0_0 VSS VSS VDD VDD d0n_0 sky130_fd_sc_hd__inv_1
-vd1_1 s_d1_1 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0)
-xd1_1 s_d1_1 VSS VSS VDD VDD d1_1 sky130_fd_sc_hd__inv_2
-xd1n_1 d1_1 VSS VSS VDD VDD d1n_1 sky130_fd_sc_hd__inv_1
+vd1_0 s_d1_0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
+xd1_0 s_d1_0 VSS VSS VDD VDD pin_d1_0 sky130_fd_sc_hd__inv_2
+xreg_d1_0 CLKI pin_d1_0 d1_0 d1n_0 VDD VSS shel_dff
+vd0_0 s_d0_0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
+xd0_0 s_d0_0 VSS VSS VDD VDD pin_d0_0 sky130_fd_sc_hd__inv_2
+xreg_d0_0 CLKI pin_d0_0 d0_0 d0n_0 VDD VSS shel_dff
+vd1_1 s_d1_1 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xd1_1 s_d1_1 VSS VSS VDD VDD pin_d1_1 sky130_fd_sc_hd__inv_2
+xreg_d1_1 CLKI pin_d1_1 d1_1 d1n_1 VDD VSS shel_dff
 vd0_1 s_d0_1 0 {vdd}
-xd0_1 s_d0_1 VSS VSS VDD VDD d0_1 sky130_fd_sc_hd__inv_2
-xd0n_1 d0_1 VSS VSS VDD VDD d0n_1 sky130_fd_sc_hd__inv_1
+xd0_1 s_d0_1 VSS VSS VDD VDD pin_d0_1 sky130_fd_sc_hd__inv_2
+xreg_d0_1 CLKI pin_d0_1 d0_1 d0n_1 VDD VSS shel_dff
 xdw1_0 d1_0 VSS shel_bit_wire
 xdw0_0 d0_0 VSS shel_bit_wire
 xdw1_1 d1_1 VSS shel_bit_wire

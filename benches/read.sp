@@ -20,30 +20,33 @@ xsrch s_srch VSS VSS VDD VDD SRCH sky130_fd_sc_hd__inv_2
 xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN SAE WLEN RLEN VDD VSS shel_timing
 xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN SAE clki VSS shel_global_wires
 
-* select and data, changed by the registers 0.4 ns after each CLK rise
-vsel0 s_sel0 0 pwl(0 {vdd} 20.4n {vdd} 20.5n 0 40.4n 0 40.5n {vdd} 50.4n {vdd} 50.5n 0)
-xsel0 s_sel0 VSS VSS VDD VDD sel0 sky130_fd_sc_hd__inv_2
+* select and data pins, set up 5 ns before the CLK rise that their registers sample on
+vsel0 s_sel0 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
+xsel0 s_sel0 VSS VSS VDD VDD pin_sel0 sky130_fd_sc_hd__inv_2
+xreg_sel0 CLKI pin_sel0 sel0 sel0_n VDD VSS shel_dff
 xselw0 sel0 VSS shel_bit_wire
-vsel1 s_sel1 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd} 40.4n {vdd} 40.5n 0 50.4n 0 50.5n {vdd})
-xsel1 s_sel1 VSS VSS VDD VDD sel1 sky130_fd_sc_hd__inv_2
+vsel1 s_sel1 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 45n 0 45.1n {vdd})
+xsel1 s_sel1 VSS VSS VDD VDD pin_sel1 sky130_fd_sc_hd__inv_2
+xreg_sel1 CLKI pin_sel1 sel1 sel1_n VDD VSS shel_dff
 xselw1 sel1 VSS shel_bit_wire
-vselx s_selx 0 pwl(0 {vdd} 10.4n {vdd} 10.5n 0 20.4n 0 20.5n {vdd})
-xselx s_selx VSS VSS VDD VDD selx sky130_fd_sc_hd__inv_2
+vselx s_selx 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd})
+xselx s_selx VSS VSS VDD VDD pin_selx sky130_fd_sc_hd__inv_2
+xreg_selx CLKI pin_selx selx selx_n VDD VSS shel_dff
 xselwx selx VSS shel_bit_wire
 
 * data: X, except 0 in column 0 and 1 in column 1 for word 0
 vd1_0 s_d1_0 0 0
-xd1_0 s_d1_0 VSS VSS VDD VDD d1_0 sky130_fd_sc_hd__inv_2
-xd1n_0 d1_0 VSS VSS VDD VDD d1n_0 sky130_fd_sc_hd__inv_1
-vd0_0 s_d0_0 0 pwl(0 0 20.4n 0 20.5n {vdd} 30.4n {vdd} 30.5n 0)
-xd0_0 s_d0_0 VSS VSS VDD VDD d0_0 sky130_fd_sc_hd__inv_2
-xd0n_0 d0_0 VSS VSS VDD VDD d0n_0 sky130_fd_sc_hd__inv_1
-vd1_1 s_d1_1 0 pwl(0 0 20.4n 0 20.5n {vdd} 30.4n {vdd} 30.5n 0)
-xd1_1 s_d1_1 VSS VSS VDD VDD d1_1 sky130_fd_sc_hd__inv_2
-xd1n_1 d1_1 VSS VSS VDD VDD d1n_1 sky130_fd_sc_hd__inv_1
+xd1_0 s_d1_0 VSS VSS VDD VDD pin_d1_0 sky130_fd_sc_hd__inv_2
+xreg_d1_0 CLKI pin_d1_0 d1_0 d1n_0 VDD VSS shel_dff
+vd0_0 s_d0_0 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
+xd0_0 s_d0_0 VSS VSS VDD VDD pin_d0_0 sky130_fd_sc_hd__inv_2
+xreg_d0_0 CLKI pin_d0_0 d0_0 d0n_0 VDD VSS shel_dff
+vd1_1 s_d1_1 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
+xd1_1 s_d1_1 VSS VSS VDD VDD pin_d1_1 sky130_fd_sc_hd__inv_2
+xreg_d1_1 CLKI pin_d1_1 d1_1 d1n_1 VDD VSS shel_dff
 vd0_1 s_d0_1 0 0
-xd0_1 s_d0_1 VSS VSS VDD VDD d0_1 sky130_fd_sc_hd__inv_2
-xd0n_1 d0_1 VSS VSS VDD VDD d0n_1 sky130_fd_sc_hd__inv_1
+xd0_1 s_d0_1 VSS VSS VDD VDD pin_d0_1 sky130_fd_sc_hd__inv_2
+xreg_d0_1 CLKI pin_d0_1 d0_1 d0n_1 VDD VSS shel_dff
 xdw1_0 d1_0 VSS shel_bit_wire
 xdw0_0 d0_0 VSS shel_bit_wire
 xdw1_1 d1_1 VSS shel_bit_wire
@@ -121,12 +124,12 @@ xq0_1load q0_1 VSS VSS VDD VDD q0_1_load sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(bl0) v(blb0) v(bl1) v(blb1) v(rl0) v(wl0) v(rdlat) v(wben) v(q1_0) v(q0_0) v(q1_1) v(q0_1)
+save v(blpre) v(bl0) v(blb0) v(bl1) v(blb1) v(rl0) v(wl0) v(rdlat) v(wben) v(q1_0) v(q0_0) v(q1_1) v(q0_1)
 + v(xcolsense0.ref) v(xcolsense1.ref) v(xrow0.xpair0_sb1_0) v(xrow0.xpair0_sb0_0) v(xrow0.xpair0_sb0_1) v(xrow0.xpair0_sb1_1)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt v(bl0) v(blb0) v(bl1) v(blb1) v(rl0) v(wl0) v(rdlat) v(wben) v(q1_0) v(q0_0) v(q1_1)
+wrdata read.txt v(blpre) v(bl0) v(blb0) v(bl1) v(blb1) v(rl0) v(wl0) v(rdlat) v(wben) v(q1_0) v(q0_0) v(q1_1)
 + v(q0_1) v(xcolsense0.ref) v(xcolsense1.ref) v(xrow0.xpair0_sb1_0) v(xrow0.xpair0_sb0_0)
 + v(xrow0.xpair0_sb0_1) v(xrow0.xpair0_sb1_1)
 .endc

@@ -55,10 +55,11 @@ xload11 bl0 blb0 bl1 blb1 wll rll prenl EVALG VDD VDD VSS shel_pair
 xload12 bl0 blb0 bl1 blb1 wll rll prenl EVALG VDD VDD VSS shel_pair
 
 * columns 0 to 7 rest at the precharge level between searches, and 8 to 15 are held low,
-* the worst levels for a stored low and for a stored high; kit gates hold the second group
-xrestn REST VSS VSS VDD VDD RESTN sky130_fd_sc_hd__inv_2
-xblpreb BLPRE RESTN VSS VSS VDD VDD BLPREB sky130_fd_sc_hd__and2_4
-xdisb DIS REST VSS VSS VDD VDD DISB sky130_fd_sc_hd__or2_4
+* the worst levels for a stored low and for a stored high; the second group's enables copy
+* the timing block's own edges outside the holds, since a gate's delay would cut the line
+* precharge of a write
+bblpreb BLPREB 0 v = v(BLPRE) * (1 - v(REST) / {vdd})
+bdisb DISB 0 v = max(v(DIS), v(REST))
 xdn1_0 D1_0 VSS VSS VDD VDD D1N_0 sky130_fd_sc_hd__inv_1
 xdn0_0 D0_0 VSS VSS VDD VDD D0N_0 sky130_fd_sc_hd__inv_1
 xbldrv0 D1_0 D1N_0 D0_0 D0N_0 wb1n_0 wb0n_0 BLPRE DIS DRV HOLD WBEN WBENN bl0 blb0 VDD VSS shel_bldrv

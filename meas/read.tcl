@@ -78,6 +78,14 @@ proc read_meas::measure {wave vdd offset offset_rise} {
         error "[dict get $wave path]: the read line does not rise in the read cycle"
     }
     set decide [wave::must_cross $wave v(rdlat) $half rise $rl]
+
+    # RL can rise while the lines are still on their precharge, so the lines are judged
+    # once BLPRE is below 10 % and the reference has taken its step
+    set start $rl
+    set off [expr {0.1 * $vdd}]
+    if {[wave::at $wave v(blpre) $rl] > $off} {
+        set start [wave::must_cross $wave v(blpre) $off fall $rl]
+    }
     set refresh_start [expr {$refresh_cycle * $period}]
     set writeback [wave::must_cross $wave v(wben) $half rise $refresh_start]
     set closed [wave::must_cross $wave v(wl0) $half fall $writeback]
@@ -95,14 +103,20 @@ proc read_meas::measure {wave vdd offset offset_rise} {
         # falling line to the reference less the offset, and the line that stays above the
         # reference plus the offset until the latch decides
         set wave [with_difference $wave fall-reference $fall $reference]
-        set at [wave::cross $wave fall-reference [expr {-$offset}] fall $rl]
+        set level [expr {-$offset}]
+        set at [wave::cross $wave fall-reference $level fall $start]
+        set back [expr {$at eq "" ? "" : [wave::cross $wave fall-reference $level rise $at]}]
+        while {$back ne "" && $back < $decide} {
+            set at [wave::cross $wave fall-reference $level fall $back]
+            set back [expr {$at eq "" ? "" : [wave::cross $wave fall-reference $level rise $at]}]
+        }
         if {$at eq "" || $at > $decide} {
             error "[dict get $wave path]: $fall does not reach its reference less [format %.0f [expr {$offset * 1e3}]] mV before the latch decides"
         }
         lappend reads [expr {$at - $rl}]
         lappend trips [expr {[wave::at $wave $reference $at] - $offset}]
         set wave [with_difference $wave stay-reference $stay $reference]
-        lappend margins [expr {[lowest $wave stay-reference $rl $decide] - $offset_rise}]
+        lappend margins [expr {[lowest $wave stay-reference $start $decide] - $offset_rise}]
 
         dict for {name level} $latched {
             if {[wave::logic [wave::at $wave $name [expr {$decide + 1e-9}]] $vdd] ne $level} {

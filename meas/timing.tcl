@@ -289,9 +289,13 @@ proc timing::measure {wave vdd corner} {
                 timing::add figures rdlat [expr {$rdlat_rise - $t0}]
                 if {$op eq "W"} {
                     set line_edge $blpre_fall
-                    set quiet {hold rise evalg rise sae fall}
+                    set quiet {evalg rise sae fall}
                     if {![timing::quiet $wave rlen rise $t0 $rdlat_rise $half]} {
                         lappend problems "rlen rises before the write-back"
+                    }
+                    # the line of a code bit 0 is held while the other is driven
+                    if {[timing::quiet $wave hold rise $blpre_fall $rdlat_rise $half]} {
+                        lappend problems "hold does not rise in the drive phase"
                     }
                 } else {
                     set line_edge [timing::edge $wave rl0 rise $t0 $t1 $half]

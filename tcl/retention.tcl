@@ -104,8 +104,10 @@ proc retention::write_deck {path} {
         lappend clock $t 1 [expr {$t + $period / 2}] 0
     }
 
+    # in time order, so that where one write's window ends as the next one's begins, the
+    # later change keeps WR high
     set wr {}
-    foreach t $writes { lappend wr [expr {$t - $lead}] 1 [expr {$t - $lead + $period}] 0 }
+    foreach t [lsort -real $writes] { lappend wr [expr {$t - $lead}] 1 [expr {$t - $lead + $period}] 0 }
     set srch {}
     set rest [list [expr {$written + $period / 2}] 1]
     foreach search $searches {

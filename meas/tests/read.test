@@ -23,6 +23,7 @@ proc value {points t} {
 # dips to 1.17 V, the write-back leaves BL0 at 1.78 V and BLB1 at 1.75 V
 proc read_waves {name changes} {
     set signals [dict create \
+        v(blpre) {0 0} \
         v(rl0) {0 0 51 0 51.2 1.8 55 1.8 55.2 0} \
         v(rdlat) {0 0 54 0 54.2 1.8} \
         v(wben) {0 0 35 0 35.1 1.8 40 1.8 40.1 0} \
@@ -100,6 +101,14 @@ test read-8 "stored levels and the write-back drop, each the worst of two" -body
 test read-9 "a line that stays above the level until the decision fails" -body {
     measure late.txt {v(blb1) {0 1.2 51.1 1.2 54.1 1.1 60 0.6}}
 } -returnCodes error -match glob -result "*v(blb1) does not reach its reference less 40 mV*"
+
+test read-9b "lines are judged from the end of a line precharge that overlaps RL" -body {
+    set result [measure overlap.txt {
+        v(blpre) {0 0 50.5 0 50.6 1.8 51.5 1.8 51.6 0}
+        v(bl0) {0 1.2 35 1.2 35.5 1.78 40.2 1.78 41 1.2 50 1.2 50.5 0 51.3 1.2 54.1 0.6}
+        v(blb0) {0 1.2 50 1.2 50.5 0 51.3 1.2 53 1.17 54.1 1.2}}]
+    list [ns $result t_read] [mv $result margin]
+} -result {1.400 50.0}
 
 test read-10 "no read in the read cycle fails" -body {
     measure noread.txt {v(rl0) {0 0}}

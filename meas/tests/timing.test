@@ -67,7 +67,7 @@ proc cycle_edges {{rl_refresh 40.95} {rl_read 51.0}} {
                  50.71 0 [expr {$r - 0.1}] 1} \
         pren15  {1 20.42 0 23.32 1 30.22 0 30.8 1 40.67 0 43.27 1 50.71 0 53.22 1} \
         drv     {0 20.9 1 23.1 0 30.85 1 32.75 0} \
-        hold    {0 30.83 1 32.72 0} \
+        hold    {0 20.92 1 23.08 0 30.83 1 32.72 0} \
         prechn  {1 30.3 0 31.9 1} \
         evalg   {0 32.0 1 32.7 0} \
         sae     {1 31.95 0 34.0 1} \

@@ -23,7 +23,7 @@ above the nMOS precharge level.
 | DIS | timing | bldrv, colsense | high | read, write and refresh: every line and every column reference discharged to 0 V, from the guard |
 | BLPRE | timing | bldrv, colsense | high | lines and column references pulled up through nMOS to VDD - Vtn; its fall couples the references down |
 | DRV | timing | bldrv | high | compare, and the drive phase of a write: the line whose code bit is 1 is pulled low |
-| HOLD | timing | bldrv | high | compare only: the line whose code bit is 0 stays on its nMOS pull-up |
+| HOLD | timing | bldrv | high | compare and the drive phase of a write: the line whose code bit is 0 stays on its nMOS pull-up |
 | WBEN, WBENN | timing | bldrv | high, low | write-back: each line driven to the latched trit, high through pMOS to VDD, low through nMOS |
 | RDLAT | timing | colsense | high | column sense clock: low resets the latches, the rising edge decides, and high holds Q and the write-back data until the next read or write |
 | PRE | timing | wldrv | high | XOR precharge requested |
@@ -42,15 +42,17 @@ Bit-line levels by cycle, for a column with code (D1, D0):
 | idle | VDD - Vtn | VDD - Vtn |
 | search, compare | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
 | read | discharged, precharged, then falls if the selected word's Sb1 is high | the same for Sb0 |
-| write, drive phase | discharged, precharged, then low if D1, else floating at VDD - Vtn | the same for D0 |
+| write, drive phase | discharged, precharged, then low if D1, else held at VDD - Vtn | the same for D0 |
 | write and refresh, write-back | VDD if Q1, else 0 V | VDD if Q0, else 0 V |
 
 The column sense reads a line as fallen (Q = 1) when it is below its column reference, which
 is discharged and precharged with the lines by equal devices into an equal capacitance per
 unit width and then coupled down by a MIM capacitor from BLPRE when BLPRE falls. In a write the line
 driven low therefore latches as 1, and the write-back drives that line high, which stores
-Sb = D. The line of a code bit 0 floats in the drive phase exactly as an unread line does,
-and every word keeps its XOR precharge on, so no cell loads it.
+Sb = D. The line of a code bit 0 is held on its pull-up in the drive phase, because the
+driven line beside it couples it down by 60 to 90 mV, and every word keeps its XOR precharge
+on, so no cell loads it. RDLAT must rise sharply: with a slow edge at ff the column latch
+reads a held line as fallen.
 
 ## Cycle
 

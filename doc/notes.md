@@ -244,6 +244,14 @@ schematic, or from the read bench where the row says so.
 | shel_colsense | the code-0 line sat 6 mV below the column reference at RDLAT in a write (read bench, tt), so writes latched X at tt, sf and fs | with the longer precharge the reference settles only about 50 mV under the line, and the held line drops about 58 mV while the other line is driven | the reference step doubled (MIM 3.1 x 3.1 um): no wrong read trit at any corner (read bench) |
 | shel_timing | the match-line bench's single-mismatch word read as a match at tt and ff (every sample) | PRECHN fell 0.69 ns after the timing block's own SAE, at evaluate + 2.7 ns at tt, so the bench's sense clock at evaluate + 3.0 ns read precharged lines | a latch holds PRECHN high from the evaluate edge to the next CLK rise, and the evaluate gate also takes the compare window so that EVALG does not rise again: ff met (0.23 to 0.24 ns fall, 3.16 to 3.21 ns settle, 2 samples) |
 | mlsense bench | one sample's run took 20 minutes | an operating point per trip-search level failed to converge | every level starts from the same forced operating point |
+| shel_timing | in a search after a write, the written word's mismatching XOR node started its compare at 1.04 V, and its match line stopped near 0.96 V (match-line bench, tt, 3 of 12 samples in CI; most false matches of the array at tt) | the prepare gate of PRE took run, which the start pulse sets at CLK rise, while the registered search request arrives about 0.3 ns later, so PRE dipped low for about 0.1 ns after the pulse; the written word's PREN also waits for its RL to fall, which left its XOR precharge about 0.25 ns | the prepare gate takes the guard in place of run, so it waits for the settled request: XOR node 1.87 V at compare start, single-mismatch fall 0.32 to 0.34 ns, and 0 wrong checks of 928 in the array run at tt |
+| match-line and read benches | the selected word's RL rose to 1.38 V for 0.2 ns at the start of the read cycle at ss (read bench) | the benches' select and data changed 0.4 ns after each CLK rise, earlier than the registers do at ss, so a new select met the previous cycle's RLEN | the pins go through shel_dff registers clocked by CLKI, as in the macro |
+| retention bench | every stored high of the all-0 and all-1 words read about -50 mV and 52 trits failed at every corner, with the X word correct | the generator listed the writes from the last word to the first, and where one write's WR window ended as the next began, the end came later in the list and won, so WR was registered only for the first write | the windows are listed in time order; a tcltest case checks WR and SRCH at every CLK rise of the deck |
+| shel_timing | at ff every write after the seventh of the array run stored X where a 1 or 0 was written, and 123 of 928 checks failed; the retention bench's all-0 word stored X | two faults together: HOLD rose in a search only, so the line of a code bit 0 floated in a write and fell 60 to 90 mV as the driven line beside it fell, and RDLAT, driven by a 19.5/9.75 um inverter into about 300 fF of column latches, rose in 0.2 ns at ff, during which both column latches of a column decided fallen with the held line 170 mV above the reference | HOLD rises with DRV in a write as well (a NAND of the search hold and the write drive), and the RDLAT driver is 48/24 um behind a 12/6 um stage: 16 wrong checks left in the array run at ff, and a mismatch sample of the retention bench at ff still wrote X with the held line 173 mV above the reference and RDLAT rising in 0.1 ns; RDLAT now comes from its gate through four inverters ending in 96/48 um (0.05 ns rise at ff), and that sample writes every trit right |
+| shel_timing | with RDLAT sharpened, one of two mismatch samples of the retention bench at ff still wrote X: WLEN rose 0.08 ns after RDLAT there, 0.21 ns in the nominal run, and the opened word line shared the held line's charge with the cell before the latch had decided | the RDLAT gate and the write-back branch each sampled the slow capture ramp with their own threshold, so mismatch moved one against the other | the RDLAT gate takes the capture edge from the write-back branch's first inverter, through one more inverter, so both follow one threshold; the capture capacitor grew from 3.5 to 3.7 um and the read_end_n stage got 0.5 um channels to keep RL to RDLAT and the write-back behind RDLAT (timing bench: WLEN 0.29, 0.25 and 0.37 ns after RDLAT at tt, ff and ss); open: in the retention bench at ff, WLEN follows RDLAT by 0.15 to 0.24 ns in the nominal run and by 0.11 to 0.24 ns in two mismatch samples, and one sample still wrote X into one cell |
+| retention bench | the writes of columns 8 to 15 stored every high at about -50 mV at ff, fs and sf | the bench gated BLPRE and DIS of those columns through kit and2 and or2 gates to hold them low during the holds, and the gates' delays cut the line precharge of each write | the gated enables are behavioural sources that copy the timing block's own edges outside the holds |
+| read bench | with capacitors for the enable gates of the 14 columns that the bench leaves out (1.8 fF per um of gate width on BLPRE, DIS, DRV, HOLD, WBEN, WBENN and RDLAT), the lines were discharged only to 1.12 V at ss and the refresh left both cells of a column low | a linear capacitor at the on-state gate capacitance overstates gates that switch from off, while the array bench, with every column's real devices, passes at ss | not adopted; the reduced benches carry only their own columns, so their enable edges are sharper than the macro's, and the array bench checks the edges under the real loads |
+| read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
 
 ## Missed limits and attempts
 

@@ -183,7 +183,7 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
        is high through the write-back, and the column sense is a clocked latch against a
        replica reference, so a line must fall by the reference step and the latch offset.
      - ``make devices`` (table in ``doc/notes.md``), ``read_time`` and the match-line rows at
-       every corner. Read bench at all five corners: no wrong read trit, but t_read 3.75 ns at ss (open in ``signoff/pending``). Match-line bench at ss: 0.45 to 0.60 ns fall, margin 466 to 577 mV.
+       every corner. CI run of commit 104a99e: no wrong read trit in the read bench at any corner, but t_read 3.76 ns at ss (open in ``signoff/pending``); match-line fall 0.46 to 0.87 ns at ss in the runs with a value.
    * - R2
      - Three benches judged ss with the fs timing windows.
      - serious
@@ -195,12 +195,12 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
      - serious
      - A transistor-level periphery of 3,961 MOS, and ``.ci/run`` sizes its parallel runs to
        the machine's memory and cores.
-     - The README's times and memory of the CI run. 3,974 MOS. One whole-macro run at tt: 18.1 minutes and 3.51 GB (scratch run with ``/usr/bin/time``), 19 to 23 minutes in the CI run of commit 97540dd; open against 12 minutes, and the CI estimate of about 380 CPU minutes is open against 150 (``signoff/pending``).
+     - The README's times and memory of the CI run. 3,982 MOS. CI run of commit 104a99e: 84 minutes on 8 cores, 478 CPU minutes and 3.46 GB at most in one run, open against 30 minutes and 150 CPU minutes (``signoff/pending``).
    * - R4
      - Seven edge rows pending, and the array read 9 trits wrong at fs.
      - serious
      - New timing block, every edge row at every corner, line precharge and order rows added.
-     - Rows ``edge_*`` and ``function``. Timing bench: every edge row met at tt, ff and ss on the present commit, and at sf and fs on the previous one except ``edge_line_precharge_slow``. Array bench, CI run of commit 6ba1f3a: 0 wrong checks at ss and fs, 16 at sf, 48 at tt, 145 at ff (open).
+     - Rows ``edge_*`` and ``function``. CI run of commit 104a99e: every edge row met at every corner except ``edge_line_precharge_slow`` at sf and fs; array bench 0 wrong checks at ss, 3 at fs, 5 at sf, 16 at tt, 87 at ff (open).
    * - R5
      - Thin margins: the read clamp 29 mV at fs, ``edge_sel_margin`` 10 ps at ff, and a wide
        spread of ``ml_match_margin`` at fs.

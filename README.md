@@ -61,24 +61,26 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-No complete CI run of the present circuits has finished yet, so nothing here is signed off,
-and every open row is listed in `signoff/pending`. The figures name their run: a CI run
-(`.ci/run` on a clean clone with an empty HOME, 8 cores and 24 GB, six runs in parallel) of
-commit 6ba1f3a, which holds the present circuits, read once its whole-macro runs had ended, or
-of the earlier commits named, or a `signoff sim` run of one bench with 2 mismatch samples. The periphery is the schematic with estimated wire
-loads, and every full word row in the benches is the drawn row, extracted (capacitance only).
+Nothing here is signed off: the last CI run ended SIGNOFF FAIL, and every open row is listed
+in `signoff/pending`. The figures come from that run, `.ci/run` on a clean clone of commit
+104a99e with an empty HOME (8 cores, 24 GB, six runs in parallel); later commits change only
+documents and the pending list. The periphery is the schematic with estimated wire loads,
+and every full word row in the benches is the drawn row, extracted (capacitance only).
 
-| row | limit | result | run |
-|---|---|---|---|
-| function_typical | 0 wrong checks | 48 of 928 at tt | CI, 6ba1f3a |
-| function | 0 wrong checks at every corner | 0 at ss and fs, 16 at sf, 48 at tt, 145 at ff | CI, 6ba1f3a |
-| ml_fall | at most 2.0 ns | 0.23 to 0.24 ns at ff, 0.45 to 0.60 ns at ss; no value in one of two samples at tt | signoff sim; ss from the CI runs of e09f711 and 97540dd (22 samples) |
-| sense_settle | at most 3.5 ns | 3.16 to 3.21 ns at ff, 3.28 to 3.32 ns at ss; no value at tt | as ml_fall |
-| ml_match_margin | at least 250 mV, 85 C | 516 mV at tt, 467 mV at ff (3 sigma of 2 samples); 466 mV at ss (signoff sim of dd16514) | signoff sim |
-| read_time | at most 3.0 ns | 3.75 ns at ss, 0.08 to 1.53 ns elsewhere, every read trit right | signoff sim, 1 run a corner, e09f711 |
-| edge rows (own) | edge table | every row met at tt, ff and ss; at sf and fs all but `edge_line_precharge_slow` (0.62 and 0.59 ns against 0.7) | signoff sim; sf and fs on 97540dd |
-| retention | 0 errors after 2 us | 48 to 52 at ff | signoff sim, present circuits |
-| search_energy, read_x_neighbours_mc, retention_sf | | not yet rerun on the present design | |
+| row | limit | result |
+|---|---|---|
+| function_typical | 0 wrong checks | 16 of 928 at tt (three reads return X) |
+| function | 0 wrong checks at every corner | 0 at ss, 3 at fs, 5 at sf, 16 at tt, 87 at ff |
+| ml_fall | at most 2.0 ns | 0.23 to 0.87 ns in 96 of 100 runs; 4 runs hang in their operating point and give no value |
+| sense_settle | at most 3.5 ns | 3.16 to 3.37 ns in the same 96 runs |
+| ml_match_margin | at least 250 mV, 85 C | 420 mV or more at every corner (mean less 3 sigma of the runs with a value); 2 runs give no value |
+| read_time | at most 3.0 ns | 3.76 ns at ss, 0.39 to 1.54 ns elsewhere |
+| read_x_neighbours (own) | at least 0 mV | 61 to 115 mV; 78 mV or more in 20 samples at fs |
+| retention | 0 errors after 2 us | 0 in every sample at fs; 1 to 17 in 5 of 20 samples at ff |
+| retention_sf (own) | 0 errors | 0 |
+| search_energy | at most 25 pJ | 39.64 pJ |
+| colsense_offset, colsense_offset_rise (own) | 25 and 35 mV | 18.0 and 24.0 mV (3 sigma of 20 samples, tt) |
+| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.617 and 0.584 ns at sf and fs against 0.7) |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
 `signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the
@@ -89,12 +91,12 @@ row's own match-line fall at tt, ss and ff on the extracted row. It is 96.58 x 6
 
 ### Run time
 
-In the CI run of commit 97540dd each whole-macro run took 19 to 23 minutes and a match-line
-sample about 52 s, with six runs in parallel. A single whole-macro run at tt took 18.1
-minutes and held 3.51 GB (`/usr/bin/time -v signoff sim signoff/shel.toml array`, before the
-last timing changes), against the aims of 12 minutes and 3.5 GB. At those rates the whole CI
-takes about 380 CPU minutes, against the aim of 150, so it would not finish on a 2-core
-machine. The shortfall is listed in `signoff/pending`.
+The CI run of commit 104a99e took 84 minutes on 8 cores and 478 CPU minutes (user plus
+system), with a peak of 3.46 GB in one ngspice run (`/usr/bin/time -v .ci/run`). The aims
+are 30 minutes and 150 CPU minutes, and at this rate CI would not finish within two hours on
+a 2-core machine. About 180 CPU minutes are six match-line runs that hang in their operating
+point until signoff's 30-minute time-out; the five whole-macro runs and the 200 match-line
+runs take most of the rest. The shortfall is listed in `signoff/pending`.
 
 The crossings (`make crossings`) were not run on this design.
 

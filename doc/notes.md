@@ -16,8 +16,8 @@ that `make netlist` writes:
 | shel_bldrv | 16 | 20 | 320 |
 | shel_colsense, with its column reference | 16 | 30 | 480 |
 | shel_dff (SEL, D) | 48 | 11 | 528 |
-| shel_timing, with its request registers | 1 | 262 | 262 |
-| total | | | 3,974 |
+| shel_timing, with its request registers | 1 | 270 | 270 |
+| total | | | 3,982 |
 
 The evaluate line of every row is driven straight from the timing block's EVALG output
 (about 620 fF), so the word-line driver carries no evaluate buffer. The register's output
@@ -251,17 +251,23 @@ schematic, or from the read bench where the row says so.
 | shel_timing | with RDLAT sharpened, one of two mismatch samples of the retention bench at ff still wrote X: WLEN rose 0.08 ns after RDLAT there, 0.21 ns in the nominal run, and the opened word line shared the held line's charge with the cell before the latch had decided | the RDLAT gate and the write-back branch each sampled the slow capture ramp with their own threshold, so mismatch moved one against the other | the RDLAT gate takes the capture edge from the write-back branch's first inverter, through one more inverter, so both follow one threshold; the capture capacitor grew from 3.5 to 3.7 um and the read_end_n stage got 0.5 um channels to keep RL to RDLAT and the write-back behind RDLAT (timing bench: WLEN 0.29, 0.25 and 0.37 ns after RDLAT at tt, ff and ss); open: in the retention bench at ff, WLEN follows RDLAT by 0.15 to 0.24 ns in the nominal run and by 0.11 to 0.24 ns in two mismatch samples, and one sample still wrote X into one cell |
 | retention bench | the writes of columns 8 to 15 stored every high at about -50 mV at ff, fs and sf | the bench gated BLPRE and DIS of those columns through kit and2 and or2 gates to hold them low during the holds, and the gates' delays cut the line precharge of each write | the gated enables are behavioural sources that copy the timing block's own edges outside the holds |
 | read bench | with capacitors for the enable gates of the 14 columns that the bench leaves out (1.8 fF per um of gate width on BLPRE, DIS, DRV, HOLD, WBEN, WBENN and RDLAT), the lines were discharged only to 1.12 V at ss and the refresh left both cells of a column low | a linear capacitor at the on-state gate capacitance overstates gates that switch from off, while the array bench, with every column's real devices, passes at ss | not adopted; the reduced benches carry only their own columns, so their enable edges are sharper than the macro's, and the array bench checks the edges under the real loads |
+| match-line bench | 6 of 200 runs in CI hung in their operating point (gmin and source stepping failed, then the transient operating point ran past signoff's 30-minute time-out), all at samples 6, 10 and 17 | probably the dynamic input registers added to the bench, whose internal nodes no DC path defines; not checked | open |
+| array | three reads at tt returned X, with the held line about 100 mV above the column reference at RDLAT in a probe run of the same read (column 9 of word 2), while the read bench reads right with 84 mV of margin | not found; the reads were right with the slower RDLAT of the earlier driver | open |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
 
 ## Missed limits and attempts
 
-Best figures are from the CI run named in the README (schematic periphery, extracted row).
+Best figures are from the CI run of commit 104a99e (schematic periphery, extracted row)
+unless the row names another run.
 
 | row | best figure | attempts so far |
 |---|---|---|
-| read_time at ss -40 C | 3.75 ns against 3.0 ns (read bench, `signoff sim`, before the match-line precharge change) | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled |
-| function at tt, sf and ff | 6 wrong checks of 928 at tt, 38 at sf, 95 at ff, 0 at ss and fs (CI run of commit 97540dd); 48, 16 and 145 once the match lines are held evaluated to the next CLK rise (CI run of 6ba1f3a) | 1: the line precharge lengthened to 0.53 ns at tt; 2: the reference step doubled, which made every read of the read bench right at every corner but left wrong writes in the array |
-| ml_fall and sense_settle at tt | no value at tt in one of two samples (XOR node of the mismatching cell at 1.04 V at compare start); met at ff and ss | 1: the match lines held evaluated until the next CLK rise, which fixed ff (the bench's sense clock at evaluate + 3.0 ns had read lines already precharged again) |
-| edge_line_precharge_slow at sf and fs | 0.62 and 0.59 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um (0.59 and 0.56 ns); 2: L 21 um |
+| read_time at ss -40 C | 3.76 ns against 3.0 ns | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled; 3: the reference step cut to 2.6 and 2.5 um (read bench): 2.99 and 2.84 ns at ss, but writes stored X at ff, at fs, and in 2 of 4 mismatch samples at fs, because the code-0 line then floated in writes; since HOLD now holds that line, a smaller step has not been tried again |
+| function at tt, sf, fs and ff | 16, 5, 3 and 87 wrong checks of 928, 0 at ss; the prepare-gate change alone gave 0 at tt and 123 at ff (`signoff sim` array runs) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold. The misses left are reads that return X at tt and writes that store X at ff |
+| retention at ff | 1 to 17 errors in 5 of 20 samples, 0 in the others and at fs | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back (of two probe samples, one wrote one X) |
+| ml_fall, sense_settle, ml_match_margin | met in every run with a value; 6 runs hang in their operating point | 1: the prepare gate fixed the tt samples without value; the hangs came with the input registers added to the bench and are not yet addressed |
+| search_energy | 39.64 pJ against 25 pJ | none yet |
+| edge_line_precharge_slow at sf and fs | 0.617 and 0.584 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um; 2: L 21 um |
 
-Fewer than three attempts are recorded for each, so none of these is claimed out of reach.
+Fewer than three attempts aimed at the row itself are recorded for several of these, and none
+is claimed out of reach.

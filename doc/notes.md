@@ -251,7 +251,7 @@ schematic, or from the read bench where the row says so.
 | shel_timing | with RDLAT sharpened, one of two mismatch samples of the retention bench at ff still wrote X: WLEN rose 0.08 ns after RDLAT there, 0.21 ns in the nominal run, and the opened word line shared the held line's charge with the cell before the latch had decided | the RDLAT gate and the write-back branch each sampled the slow capture ramp with their own threshold, so mismatch moved one against the other | the RDLAT gate takes the capture edge from the write-back branch's first inverter, through one more inverter, so both follow one threshold; the capture capacitor grew from 3.5 to 3.7 um and the read_end_n stage got 0.5 um channels to keep RL to RDLAT and the write-back behind RDLAT (timing bench: WLEN 0.29, 0.25 and 0.37 ns after RDLAT at tt, ff and ss); open: in the retention bench at ff, WLEN follows RDLAT by 0.15 to 0.24 ns in the nominal run and by 0.11 to 0.24 ns in two mismatch samples, and one sample still wrote X into one cell |
 | retention bench | the writes of columns 8 to 15 stored every high at about -50 mV at ff, fs and sf | the bench gated BLPRE and DIS of those columns through kit and2 and or2 gates to hold them low during the holds, and the gates' delays cut the line precharge of each write | the gated enables are behavioural sources that copy the timing block's own edges outside the holds |
 | read bench | with capacitors for the enable gates of the 14 columns that the bench leaves out (1.8 fF per um of gate width on BLPRE, DIS, DRV, HOLD, WBEN, WBENN and RDLAT), the lines were discharged only to 1.12 V at ss and the refresh left both cells of a column low | a linear capacitor at the on-state gate capacitance overstates gates that switch from off, while the array bench, with every column's real devices, passes at ss | not adopted; the reduced benches carry only their own columns, so their enable edges are sharper than the macro's, and the array bench checks the edges under the real loads |
-| match-line bench | 6 of 200 runs in the CI run of 104a99e hung in their operating point (gmin and source stepping failed, then the transient operating point ran past signoff's 30-minute time-out), at samples 6, 10 and 17 | not found; it is not the input registers put into the bench in that commit, because with the pins driven from sources again (a `signoff sim` of every match-line run, stopped part-way) three other samples (fs 16, ss 9, tt 85 C 2) also went into the transient operating point and were still in it when the run was stopped after 12 minutes | open; the bench keeps its registers |
+| match-line bench | 6 of 200 runs in the CI run of 104a99e hung in their operating point (gmin and source stepping failed, then the transient operating point ran past signoff's 30-minute time-out), at samples 6, 10 and 17 | not found; it is not the input registers put into the bench in that commit, because with the pins driven from sources again (a `signoff sim` of every match-line run, stopped part-way) three other samples (fs 16, ss 9, tt 85 C 2) also went into the transient operating point and were still in it when the run was stopped after 12 minutes; starting the transient without an operating point (`uic`) left the match outputs unsettled in every run | open; the bench keeps its registers and its operating point |
 | array | three reads at tt returned X, with the held line about 100 mV above the column reference at RDLAT in a probe run of the same read (column 9 of word 2), while the read bench reads right with 84 mV of margin | not found; the reads were right with the slower RDLAT of the earlier driver | open |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
 

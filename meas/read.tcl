@@ -104,13 +104,8 @@ proc read_meas::measure {wave vdd offset offset_rise} {
         # reference plus the offset until the latch decides
         set wave [with_difference $wave fall-reference $fall $reference]
         set level [expr {-$offset}]
-        set at [wave::cross $wave fall-reference $level fall $start]
-        set back [expr {$at eq "" ? "" : [wave::cross $wave fall-reference $level rise $at]}]
-        while {$back ne "" && $back < $decide} {
-            set at [wave::cross $wave fall-reference $level fall $back]
-            set back [expr {$at eq "" ? "" : [wave::cross $wave fall-reference $level rise $at]}]
-        }
-        if {$at eq "" || $at > $decide} {
+        set at [wave::last $wave fall-reference $level fall $start $decide]
+        if {$at eq "" || [wave::last $wave fall-reference $level rise $at $decide] ne ""} {
             error "[dict get $wave path]: $fall does not reach its reference less [format %.0f [expr {$offset * 1e3}]] mV before the latch decides"
         }
         lappend reads [expr {$at - $rl}]

@@ -97,16 +97,6 @@ proc timing::edge {wave name direction from until level} {
     return $at
 }
 
-# last crossing in direction before time until; empty if none
-proc timing::last {wave name direction from until level} {
-    set found {}
-    while {[set at [wave::cross $wave v($name) $level $direction $from]] ne "" && $at <= $until} {
-        set found $at
-        set from [expr {$at + 1e-12}]
-    }
-    return $found
-}
-
 # first crossing either way
 proc timing::toggle {wave name from until level} {
     set times {}
@@ -234,7 +224,7 @@ proc timing::measure {wave vdd corner} {
             S {
                 set blpre_fall [timing::edge $wave blpre fall $guard $t1 $half]
                 set pre_fall [timing::edge $wave pre fall $t0 $t1 $half]
-                set pre_rise [timing::last $wave pre rise [expr {$t0 - 10 * $ns}] $pre_fall $half]
+                set pre_rise [wave::last $wave v(pre) $half rise [expr {$t0 - 10 * $ns}] $pre_fall]
                 if {$pre_rise eq ""} { set pre_rise [wave::start $wave] }
                 set drv_rise [timing::edge $wave drv rise $t0 $t1 $half]
                 set hold_rise [timing::edge $wave hold rise $t0 $t1 $half]
@@ -242,7 +232,7 @@ proc timing::measure {wave vdd corner} {
                 foreach name {pren0 pren15} {
                     set at [wave::cross $wave v($name) $half rise $t0]
                     if {$at eq "" || $at > $t1} {
-                        set at [timing::last $wave $name rise [expr {$t0 - 10 * $ns}] $t0 $half]
+                        set at [wave::last $wave v($name) $half rise [expr {$t0 - 10 * $ns}] $t0]
                     }
                     if {$at eq ""} {
                         error "[dict get $wave path]: $name never rises near [timing::ns $t0] ns"
@@ -299,7 +289,7 @@ proc timing::measure {wave vdd corner} {
                     }
                 } else {
                     set line_edge [timing::edge $wave rl0 rise $t0 $t1 $half]
-                    set pren_rise [timing::last $wave pren0 rise [expr {$t0 - 10 * $ns}] $line_edge $half]
+                    set pren_rise [wave::last $wave v(pren0) $half rise [expr {$t0 - 10 * $ns}] $line_edge]
                     if {$pren_rise eq ""} {
                         error "[dict get $wave path]: pren0 never rises before rl0 at [timing::ns $line_edge] ns"
                     }

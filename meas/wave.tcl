@@ -115,6 +115,16 @@ proc wave::must_cross {wave name level direction {from -1e30}} {
     return $at
 }
 
+# last crossing of level in direction from time from up to time until; empty if none
+proc wave::last {wave name level direction from until} {
+    set found {}
+    while {[set at [cross $wave $name $level $direction $from]] ne "" && $at <= $until} {
+        set found $at
+        set from [expr {$at + 1e-12}]
+    }
+    return $found
+}
+
 # time after which the signal stays within tolerance of target, up to time until
 proc wave::settled {wave name target tolerance from until} {
     set time [dict get $wave time]

@@ -66,8 +66,10 @@ xq0load14 Q0_14 VSS VSS VDD VDD q0load14 sky130_fd_sc_hd__inv_1
 xq1load15 Q1_15 VSS VSS VDD VDD q1load15 sky130_fd_sc_hd__inv_1
 xq0load15 Q0_15 VSS VSS VDD VDD q0load15 sky130_fd_sc_hd__inv_1
 
-* steps up to 1 ns between edges; the measurements interpolate
-.tran 0.1n {tstop} 0 1n
+* steps of at most 0.1 ns: a step that spans the RDLAT or SAE edge leaves the latch's positive
+* feedback two solutions, and with 1 ns steps three reads at tt and 87 checks at ff came out
+* wrong; the measurements interpolate
+.tran 0.1n {tstop} 0 0.1n
 
 .control
 set num_threads=1

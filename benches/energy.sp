@@ -35,8 +35,9 @@ xmatchload13 MATCH13 VSS VSS VDD VDD matchload13 sky130_fd_sc_hd__inv_1
 xmatchload14 MATCH14 VSS VSS VDD VDD matchload14 sky130_fd_sc_hd__inv_1
 xmatchload15 MATCH15 VSS VSS VDD VDD matchload15 sky130_fd_sc_hd__inv_1
 
-* the supply current is integrated over the simulator's own time points
-.tran 0.05n {tstop} 0 1n
+* the supply current is integrated over the simulator's own time points, at most 0.1 ns apart
+* as in the array bench, so that no step spans a latch decision
+.tran 0.05n {tstop} 0 0.1n
 
 .control
 set num_threads=1

@@ -166,6 +166,12 @@ vforce_a force_a VSS 0.9
 rforce_b ml_b force_b 1
 vforce_b force_b VSS 0.9
 
+* every node gets 1e12 ohm to ground: the XOR, storage and match-line nodes float at DC, and
+* without a path the operating point failed in 13 of 200 CI runs, after which ngspice's
+* transient operating point ran past the 30-minute time-out in 6; 1 pA at 1 V moves a 16 fF
+* node by 0.1 mV in the 46 ns of the run
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vdd) v(EVALG) v(ml_a) v(ml_b) v(match_a) v(match_b) v(sae) v(xrow_a.xpair0_xor_0) v(xrow_b.xpair0_xor_1) v(xrow_b.xpair0_sb1_1)

@@ -159,7 +159,8 @@ xsegments15 bl15 blb15 VSS shel_column_segments words=13
 
 xvref vref VDD VSS shel_vref
 
-* long steps while the words hold, short ones through every active cycle
+* long steps while the words hold; the generated pacer keeps them at 0.2 ns or less through
+* every clocked cycle
 .tran 0.05n {tstop} 0 10n
 
 .control

@@ -41,4 +41,32 @@ test retention-deck-2 "SRCH is registered high at the CLK rise of every search" 
     set levels
 } -result {0 0 0 0}
 
+test retention-deck-3 "the pacer has a corner at least every 0.2 ns from each CLK rise to the next" -body {
+    set deck [file join $dir deck.sp]
+    retention::write_deck $deck
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\nvpace pace 0 pwl\(([^)]*)\)} $text -> points]} { error "no pacer" }
+    set times {}
+    foreach {at value} [string map {n ""} $points] { lappend times $at }
+    set rises {}
+    regexp {\nvclk s_clk 0 pwl\(([^)]*)\)} $text -> clock
+    set previous 0
+    foreach {at value} [string map {n "" \{vdd\} 1} $clock] {
+        if {$value == 1 && $previous == 0} { lappend rises $at }
+        set previous $value
+    }
+    set worst 0
+    foreach t [lrange $rises 1 end] {
+        set inside {}
+        foreach at $times { if {$at >= $t - 1e-9 && $at <= $t + 10.0 + 1e-9} { lappend inside $at } }
+        foreach a [lrange $inside 0 end-1] b [lrange $inside 1 end] {
+            if {$b - $a > $worst} { set worst [expr {$b - $a}] }
+        }
+        if {[lindex $inside 0] - $t > 0.2 + 1e-9 || $t + 10.0 - [lindex $inside end] > 0.2 + 1e-9} { set worst 10 }
+    }
+    expr {[llength $rises] >= 10 && $worst <= 0.2 + 1e-9}
+} -result 1
+
 cleanupTests

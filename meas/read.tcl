@@ -105,6 +105,10 @@ proc read_meas::measure {wave vdd offset offset_rise} {
         set wave [with_difference $wave fall-reference $fall $reference]
         set level [expr {-$offset}]
         set at [wave::last $wave fall-reference $level fall $start $decide]
+        # a line already below that level when the precharge ends is read there
+        if {$at eq "" && [wave::at $wave fall-reference $start] < $level} {
+            set at $start
+        }
         if {$at eq "" || [wave::last $wave fall-reference $level rise $at $decide] ne ""} {
             error "[dict get $wave path]: $fall does not reach its reference less [format %.0f [expr {$offset * 1e3}]] mV before the latch decides"
         }

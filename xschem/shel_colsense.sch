@@ -572,7 +572,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 300 0 0 {name=Cref model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 3600 270 0 0 {name=l121 lab=ref}
 C {lab_pin.sym} 3600 330 0 0 {name=l122 lab=VSS}
 T {twice the line capacitance less its own devices, 10 % heavy so it does not lead a cut-short precharge at ff} 3660 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 450 0 0 {name=Cstep model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 450 0 0 {name=Cstep model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 420 0 0 {name=l123 lab=ref}
 C {lab_pin.sym} 3600 480 0 0 {name=l124 lab=BLPRE}
 T {couples the reference below a floating line as blpre falls} 3660 440 0 0 0.2 0.2 {}

@@ -110,6 +110,20 @@ test read-9b "lines are judged from the end of a line precharge that overlaps RL
     list [ns $result t_read] [mv $result margin]
 } -result {1.400 50.0}
 
+test read-9c "a line already below the level when the precharge ends is read there" -body {
+    set result [measure early.txt {
+        v(blpre) {0 0 50.5 0 50.6 1.8 51.5 1.8 51.6 0}
+        v(bl0) {0 1.2 35 1.2 35.5 1.78 40.2 1.78 41 1.2 50 1.2 50.5 0 51.3 1.2 51.5 1.0 54.1 0.6}
+        v(blb1) {0 1.2 35 1.2 35.5 1.75 40.2 1.75 41 1.2 50 1.2 50.5 0 51.3 1.2 51.5 1.0 54.1 0.9}}]
+    ns $result t_read
+} -result 0.490
+
+test read-9d "a line below the level at the precharge end that rises back above it fails" -body {
+    measure back.txt {
+        v(blpre) {0 0 50.5 0 50.6 1.8 51.5 1.8 51.6 0}
+        v(bl0) {0 1.2 35 1.2 35.5 1.78 40.2 1.78 41 1.2 50 1.2 50.5 0 51.3 1.2 51.5 1.0 53 1.2 54.1 1.2}}
+} -returnCodes error -match glob -result "*v(bl0) does not reach its reference less 40 mV*"
+
 test read-10 "no read in the read cycle fails" -body {
     measure noread.txt {v(rl0) {0 0}}
 } -returnCodes error -match glob -result "*v(rl0) never rises*"

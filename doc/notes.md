@@ -64,9 +64,11 @@ cross-coupled nMOS, an equaliser across the internal nodes) against a column ref
 instead of an inverter. The reference is a replica line with lvt pull-up and discharge
 devices twice the line's, into a MIM capacitance twice the line's, so that it tracks the
 precharge level and its slow subthreshold tail at every corner, with the kickback of its two
-latches matching a line's one. A 3.1 x 3.1 um MIM capacitor from BLPRE couples it down when
+latches matching a line's one. A 2.5 x 2.5 um MIM capacitor from BLPRE couples it down when
 the precharge ends, so that it sits below a line that was precharged and left floating. A line must then fall by that step plus the latch offset, under
-120 mV, instead of the 250 mV to the first inverter's trip. The column latch decides on the
+120 mV, instead of the 250 mV to the first inverter's trip. A line that is already that far
+down when its precharge ends, as at ff where RL rises during the precharge, is read at the
+precharge's end. The column latch decides on the
 rising edge of RDLAT and holds its outputs while RDLAT is high, which lasts until the next
 read or write resets it, so no output latch is needed. `read_time` is measured to the
 reference less the latch offset bound of the own row `colsense_offset` (25 mV, the mean plus
@@ -247,13 +249,48 @@ schematic, or from the read bench where the row says so.
 | shel_timing | in a search after a write, the written word's mismatching XOR node started its compare at 1.04 V, and its match line stopped near 0.96 V (match-line bench, tt, 3 of 12 samples in CI; most false matches of the array at tt) | the prepare gate of PRE took run, which the start pulse sets at CLK rise, while the registered search request arrives about 0.3 ns later, so PRE dipped low for about 0.1 ns after the pulse; the written word's PREN also waits for its RL to fall, which left its XOR precharge about 0.25 ns | the prepare gate takes the guard in place of run, so it waits for the settled request: XOR node 1.87 V at compare start, single-mismatch fall 0.32 to 0.34 ns, and 0 wrong checks of 928 in the array run at tt |
 | match-line and read benches | the selected word's RL rose to 1.38 V for 0.2 ns at the start of the read cycle at ss (read bench) | the benches' select and data changed 0.4 ns after each CLK rise, earlier than the registers do at ss, so a new select met the previous cycle's RLEN | the pins go through shel_dff registers clocked by CLKI, as in the macro |
 | retention bench | every stored high of the all-0 and all-1 words read about -50 mV and 52 trits failed at every corner, with the X word correct | the generator listed the writes from the last word to the first, and where one write's WR window ended as the next began, the end came later in the list and won, so WR was registered only for the first write | the windows are listed in time order; a tcltest case checks WR and SRCH at every CLK rise of the deck |
-| shel_timing | at ff every write after the seventh of the array run stored X where a 1 or 0 was written, and 123 of 928 checks failed; the retention bench's all-0 word stored X | two faults together: HOLD rose in a search only, so the line of a code bit 0 floated in a write and fell 60 to 90 mV as the driven line beside it fell, and RDLAT, driven by a 19.5/9.75 um inverter into about 300 fF of column latches, rose in 0.2 ns at ff, during which both column latches of a column decided fallen with the held line 170 mV above the reference | HOLD rises with DRV in a write as well (a NAND of the search hold and the write drive), and the RDLAT driver is 48/24 um behind a 12/6 um stage: 16 wrong checks left in the array run at ff, and a mismatch sample of the retention bench at ff still wrote X with the held line 173 mV above the reference and RDLAT rising in 0.1 ns; RDLAT now comes from its gate through four inverters ending in 96/48 um (0.05 ns rise at ff), and that sample writes every trit right |
-| shel_timing | with RDLAT sharpened, one of two mismatch samples of the retention bench at ff still wrote X: WLEN rose 0.08 ns after RDLAT there, 0.21 ns in the nominal run, and the opened word line shared the held line's charge with the cell before the latch had decided | the RDLAT gate and the write-back branch each sampled the slow capture ramp with their own threshold, so mismatch moved one against the other | the RDLAT gate takes the capture edge from the write-back branch's first inverter, through one more inverter, so both follow one threshold; the capture capacitor grew from 3.5 to 3.7 um and the read_end_n stage got 0.5 um channels to keep RL to RDLAT and the write-back behind RDLAT (timing bench: WLEN 0.29, 0.25 and 0.37 ns after RDLAT at tt, ff and ss); open: in the retention bench at ff, WLEN follows RDLAT by 0.15 to 0.24 ns in the nominal run and by 0.11 to 0.24 ns in two mismatch samples, and one sample still wrote X into one cell |
+| shel_timing | at ff every write after the seventh of the array run stored X where a 1 or 0 was written, and 123 of 928 checks failed; the retention bench's all-0 word stored X | two faults together: HOLD rose in a search only, so the line of a code bit 0 floated in a write and fell 60 to 90 mV as the driven line beside it fell, and RDLAT, driven by a 19.5/9.75 um inverter into about 300 fF of column latches, rose in 0.2 ns at ff, during which both column latches of a column decided fallen with the held line 170 mV above the reference | HOLD rises with DRV in a write as well (a NAND of the search hold and the write drive), and the RDLAT driver is 48/24 um behind a 12/6 um stage: 16 wrong checks left in the array run at ff, and a mismatch sample of the retention bench at ff still wrote X with the held line 173 mV above the reference and RDLAT rising in 0.1 ns; RDLAT now comes from its gate through four inverters ending in 96/48 um (0.05 ns rise at ff), and that sample writes every trit right. These decisions were seen with the array bench stepping up to 1 ns and the retention bench up to 10 ns, which the array and retention rows below show can settle a latch either way; the circuit changes were kept |
+| shel_timing | with RDLAT sharpened, one of two mismatch samples of the retention bench at ff still wrote X: WLEN rose 0.08 ns after RDLAT there, 0.21 ns in the nominal run, and the opened word line shared the held line's charge with the cell before the latch had decided | the RDLAT gate and the write-back branch each sampled the slow capture ramp with their own threshold, so mismatch moved one against the other | the RDLAT gate takes the capture edge from the write-back branch's first inverter, through one more inverter, so both follow one threshold; the capture capacitor grew from 3.5 to 3.7 um and the read_end_n stage got 0.5 um channels to keep RL to RDLAT and the write-back behind RDLAT (timing bench: WLEN 0.29, 0.25 and 0.37 ns after RDLAT at tt, ff and ss); open: in the retention bench at ff, WLEN follows RDLAT by 0.15 to 0.24 ns in the nominal run and by 0.11 to 0.24 ns in two mismatch samples, and one sample still wrote X into one cell. These decisions were seen with the array bench stepping up to 1 ns and the retention bench up to 10 ns, which the array and retention rows below show can settle a latch either way; the circuit changes were kept |
 | retention bench | the writes of columns 8 to 15 stored every high at about -50 mV at ff, fs and sf | the bench gated BLPRE and DIS of those columns through kit and2 and or2 gates to hold them low during the holds, and the gates' delays cut the line precharge of each write | the gated enables are behavioural sources that copy the timing block's own edges outside the holds |
 | read bench | with capacitors for the enable gates of the 14 columns that the bench leaves out (1.8 fF per um of gate width on BLPRE, DIS, DRV, HOLD, WBEN, WBENN and RDLAT), the lines were discharged only to 1.12 V at ss and the refresh left both cells of a column low | a linear capacitor at the on-state gate capacitance overstates gates that switch from off, while the array bench, with every column's real devices, passes at ss | not adopted; the reduced benches carry only their own columns, so their enable edges are sharper than the macro's, and the array bench checks the edges under the real loads |
-| match-line bench | 6 of 200 runs in the CI run of 104a99e hung in their operating point (gmin and source stepping failed, then the transient operating point ran past signoff's 30-minute time-out), at samples 6, 10 and 17 | not found; it is not the input registers put into the bench in that commit, because with the pins driven from sources again (a `signoff sim` of every match-line run, stopped part-way) three other samples (fs 16, ss 9, tt 85 C 2) also went into the transient operating point and were still in it when the run was stopped after 12 minutes; starting the transient without an operating point (`uic`) left the match outputs unsettled in every run | open; the bench keeps its registers and its operating point |
-| array | three reads at tt returned X, with the held line about 100 mV above the column reference at RDLAT in a probe run of the same read (column 9 of word 2), while the read bench reads right with 84 mV of margin | not found; the reads were right with the slower RDLAT of the earlier driver | open |
+| match-line bench | 6 of 200 runs in the CI run of 104a99e hung in their operating point (gmin and source stepping failed, then the transient operating point ran past signoff's 30-minute time-out), at samples 6, 10 and 17 | the XOR, storage and match-line nodes have no DC path, so for some mismatch draws the operating point does not converge: 13 of the 200 CI runs had failed gmin and source stepping, and 6 of those never left the transient operating point. The CI decks of all 13, rerun with ngspice as signoff runs it, converged in 18 to 37 s each with 1e12 ohm from every node to ground, after tt sample 17 was first seen to hang again unchanged; with `itl1=500` alone, at least 5 of the 13 still went into the transient operating point (those runs were stopped after a minute) | `.option rshunt=1e12` in the match-line bench; 1 pA at 1 V moves a 16 fF node by 0.1 mV in the 46 ns run. A `signoff sim` of the bench at tt with 17 samples gave a value in every run (ml_fall 0.31 to 0.43 ns) |
+| array | three reads at tt returned X, with the held line 110 mV above the column reference at RDLAT (probe run, column 13 of word 13), and at ff one write stored X in every trit of word 1 with the held line 220 mV above the reference at the capture, and four reads returned X in every trit (87 wrong checks) | the bench's 1 ns maximum step: in the tt probe, the three failing reads are exactly the three read cycles whose step across the RDLAT edge was 0.26 to 0.275 ns, after steps of 0.40 to 0.42 ns in the quiet part of the cycle, against 0.02 to 0.14 ns in every read that came out right; within one such step the latch's positive feedback has two solutions and Newton's method settles on either | the array bench steps at most 0.1 ns: 0 wrong checks of 928 at tt, ff, sf and fs (`signoff sim` array runs, 1,120 to 1,250 s each against 970 to 1,150 s with 1 ns steps), and at tt and ff also with 0.05 ns steps; the energy bench takes the same 0.1 ns |
+| retention bench | 1 to 17 errors in 5 of 20 mismatch samples at ff (CI run of 104a99e), from writes that stored X | the same cause: the bench steps up to 10 ns so that the 2 and 5 us holds cost little, and the clocked cycles got no tighter bound than ngspice's own error control | a generated pacer source of no function has a corner every 0.2 ns from each CLK rise to the next, and ngspice cuts its step at every corner, while the steps still grow to 10 ns through the holds: samples 1 to 3 at ff (2 and 3 had 1 and 17 errors) give 0 errors, 115 s a run against about 75 s; `.option trtol=1` also gave 0 errors at 168 s a run and was not adopted |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
+
+## Crossings
+
+`make crossings` runs each block's shortest bench (match-line, read, column-sense and timing)
+once at the crossings that the ranges allow beside the signed-off corners, with two mismatch
+samples where a row takes samples. Figures are from one such run (the same command with
+`-j 3`, on the benches as committed with this section; schematic periphery, extracted row).
+The timing bench judges each edge by the bound of the corner's process letters, so at ss
+1.98 V it applies the 1.62 V bounds of ss and at ff 1.62 V the ff bounds, and where the
+process has no bound it prints no slack.
+
+| row | ss -40 C 1.98 V | ff 85 C 1.62 V | ss -40 C 1.62 V, low R and C | ff 85 C 1.98 V, high R and C |
+|---|---|---|---|---|
+| ml_fall (ns) | 0.32 to 0.36 | 0.32 to 0.37 | 0.55 to 0.72 | 0.24 to 0.26 |
+| sense_settle (ns) | 3.22 to 3.23 | 3.24 | 3.29 | 3.18 |
+| ml_match_margin (mV, 85 C) | 538 to 591 | 457 to 486 | 403 to 514 | 494 to 587 |
+| read_time (ns) | 0.70 | 0.58 | **3.07** | 0.55 |
+| read_x_neighbours (mV) | 118 to 122 | 28.6 to 37.8 | 88 to 91 | 119 to 124 |
+| colsense_offset, 3 sigma of 2 samples (mV) | met | **32.8** | met | met |
+| edge_compare_order (ns) | **-0.003** | 0.045 | 0.062 | 0.010 |
+| edge_writeback_order (ns) | 0.024 | 0.006 | **-0.017** | 0.005 |
+| edge_compare_length slack (ns) | -0.67 against the 1.62 V bound | 0.557 | 0.168 | 0.416 |
+| edge_line_precharge (ns) | 0.57 | **0.498** (0.7 at 1.62 V) | 0.56 (0.7 at 1.62 V) | 0.605 |
+| edge_sel_margin (ns) | 0.188 | 0.159 | 0.225 | 0.153 |
+| read and edge errors | 0 | 0 | 0 | 0 |
+
+Misses, in bold, all listed under `crossings` in `signoff/pending`: the read at ss with low
+resistors and capacitors is as slow as at ss itself; the column latch's offset estimate at ff
+1.62 V is over 25 mV, from only two samples; PREN rises 3 to 6 ps after DRV at ss 1.98 V; in
+a write at ss with low R and C, WLEN rises for the write-back 17 ps before the selected word's
+RL is high; the line precharge at ff 1.62 V is as short as
+at fs. The compare window at ss 1.98 V is 1.73 ns, shorter than the 2.4 ns bound that the
+timing bench takes from ss, while the match line falls there in 0.32 to 0.36 ns. No crossing
+case has been mended yet, and none is a row of the project's own configuration.
 
 ## Missed limits and attempts
 
@@ -262,12 +299,12 @@ unless the row names another run.
 
 | row | best figure | attempts so far |
 |---|---|---|
-| read_time at ss -40 C | 3.76 ns against 3.0 ns | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled; 3: the reference step cut to 2.6 and 2.5 um (read bench): 2.99 and 2.84 ns at ss, but writes stored X at ff, at fs, and in 2 of 4 mismatch samples at fs, because the code-0 line then floated in writes; since HOLD now holds that line, a smaller step has not been tried again |
+| read_time at ss -40 C | 3.76 ns against 3.0 ns | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled; 3: the reference step cut to 2.6 and 2.5 um (read bench): 2.99 and 2.84 ns at ss, but writes stored X at ff, at fs, and in 2 of 4 mismatch samples at fs, because the code-0 line then floated in writes; 4: with HOLD in writes, the step cut to 2.7 and 2.5 um (read bench, 2 samples at fs): 3.11 and 2.80 ns at ss, and every read and write right at every corner; at ff the falling line was already under the reference when the line precharge ended, which the read measurement then counted as no read, and now counts as read at the precharge's end (0.35 ns at ff). The step is 2.5 um |
 | function at tt, sf, fs and ff | 16, 5, 3 and 87 wrong checks of 928, 0 at ss; the prepare-gate change alone gave 0 at tt and 123 at ff (`signoff sim` array runs) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold. The misses left are reads that return X at tt and writes that store X at ff |
 | retention at ff | 1 to 17 errors in 5 of 20 samples, 0 in the others and at fs | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back (of two probe samples, one wrote one X) |
 | ml_fall, sense_settle, ml_match_margin | met in every run with a value; 6 runs hang in their operating point | 1: the prepare gate fixed the tt samples without value; the hangs came with the input registers added to the bench and are not yet addressed |
-| search_energy | 39.64 pJ against 25 pJ | none yet |
-| edge_line_precharge_slow at sf and fs | 0.617 and 0.584 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um; 2: L 21 um |
+| search_energy | 39.64 pJ against 25 pJ | none yet. Breakdown by block from a scratch run of the energy bench at tt (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all as in CI): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages; their ratioed keepers and slow delay edges have not yet been measured one by one |
+| edge_line_precharge_slow at sf and fs | 0.617 and 0.584 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um; 2: L 21 um; 3: L 28 um (timing bench, scratch run): 0.767 and 0.726 ns at sf and fs, but the line then has 0.109 ns less than `edge_rdlat_rl` asks at tt (slack -0.109 ns), because RDLAT does not move with the precharge end; not adopted. Meeting it needs RDLAT later at tt, which the write-back's length at ss (0.224 ns slack) leaves little room for |
 
 Fewer than three attempts aimed at the row itself are recorded for several of these, and none
 is claimed out of reach.

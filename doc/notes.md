@@ -263,19 +263,19 @@ schematic, or from the read bench where the row says so.
 `make crossings` runs each block's shortest bench (match-line, read, column-sense and timing)
 once at the crossings that the ranges allow beside the signed-off corners, with two mismatch
 samples where a row takes samples. Figures are from one such run (the same command with
-`-j 3`, on the benches as committed with this section; schematic periphery, extracted row).
-The timing bench judges each edge by the bound of the corner's process letters, so at ss
-1.98 V it applies the 1.62 V bounds of ss and at ff 1.62 V the ff bounds, and where the
-process has no bound it prints no slack.
+`-j 7`) on commit 8b9ef72 (schematic periphery, extracted row). The timing bench judges each
+edge by the bound of the corner's process letters, so at ss 1.98 V it applies the 1.62 V
+bounds of ss and at ff 1.62 V the ff bounds, and where the process has no bound it prints no
+slack.
 
 | row | ss -40 C 1.98 V | ff 85 C 1.62 V | ss -40 C 1.62 V, low R and C | ff 85 C 1.98 V, high R and C |
 |---|---|---|---|---|
-| ml_fall (ns) | 0.32 to 0.36 | 0.32 to 0.37 | 0.55 to 0.72 | 0.24 to 0.26 |
-| sense_settle (ns) | 3.22 to 3.23 | 3.24 | 3.29 | 3.18 |
-| ml_match_margin (mV, 85 C) | 538 to 591 | 457 to 486 | 403 to 514 | 494 to 587 |
-| read_time (ns) | 0.70 | 0.58 | **3.07** | 0.55 |
-| read_x_neighbours (mV) | 118 to 122 | 28.6 to 37.8 | 88 to 91 | 119 to 124 |
-| colsense_offset, 3 sigma of 2 samples (mV) | met | **32.8** | met | met |
+| ml_fall (ns) | 0.32 to 0.36 | 0.32 to 0.37 | 0.55 to 0.71 | 0.24 to 0.27 |
+| sense_settle (ns) | 3.22 to 3.23 | 3.23 to 3.24 | 3.29 to 3.31 | 3.17 to 3.19 |
+| ml_match_margin (mV, 85 C) | 527 to 606 | 438 to 511 | 412 to 507 | 540 to 561 |
+| read_time (ns) | 0.55 | 0.40 | 2.22 | 0.50 |
+| read_x_neighbours (mV) | 60 to 65 | **-16.2 to -6.7** | 43 to 47 | 62 to 67 |
+| colsense_offset, 3 sigma of 2 samples (mV) | met | **34** | **35.1** | met |
 | edge_compare_order (ns) | **-0.003** | 0.045 | 0.062 | 0.010 |
 | edge_writeback_order (ns) | 0.024 | 0.006 | **-0.017** | 0.005 |
 | edge_compare_length slack (ns) | -0.67 against the 1.62 V bound | 0.557 | 0.168 | 0.416 |
@@ -283,14 +283,21 @@ process has no bound it prints no slack.
 | edge_sel_margin (ns) | 0.188 | 0.159 | 0.225 | 0.153 |
 | read and edge errors | 0 | 0 | 0 | 0 |
 
-Misses, in bold, all listed under `crossings` in `signoff/pending`: the read at ss with low
-resistors and capacitors is as slow as at ss itself; the column latch's offset estimate at ff
-1.62 V is over 25 mV, from only two samples; PREN rises 3 to 6 ps after DRV at ss 1.98 V; in
-a write at ss with low R and C, WLEN rises for the write-back 17 ps before the selected word's
-RL is high; the line precharge at ff 1.62 V is as short as
-at fs. The compare window at ss 1.98 V is 1.73 ns, shorter than the 2.4 ns bound that the
-timing bench takes from ss, while the match line falls there in 0.32 to 0.36 ns. No crossing
-case has been mended yet, and none is a row of the project's own configuration.
+Misses, in bold, all listed under `crossings` in `signoff/pending`: at ff 1.62 V the held
+line of a read sits only 19 to 28 mV above the column reference at RDLAT, less than the
+latch's 35 mV offset bound, since the line reads in 0.4 ns but RDLAT comes 2.1 ns after RL
+and the X cells of the other words pull the held line down meanwhile (every trit was still
+read right in these runs); the column latch's offset estimate is over 25 mV at ff 1.62 V and
+at ss with low R and C, from only two samples; PREN rises 3 ps after DRV at ss 1.98 V; in a
+write at ss with low R and C, WLEN rises for the write-back 17 ps before the selected word's
+RL is high; the line precharge at ff 1.62 V is as short as at fs. The compare window at ss
+1.98 V is 1.73 ns, shorter than the 2.4 ns bound that the timing bench takes from ss, while
+the match line falls there in 0.32 to 0.36 ns. No crossing case has been mended yet, and none
+is a row of the project's own configuration.
+
+An earlier run of the same command with the reference step at 3.1 um read at ss with low R
+and C in 3.07 ns, and kept 29 to 38 mV of X-neighbour margin at ff 1.62 V: the 2.5 um step
+buys the ss read with the margin at that crossing.
 
 ## Missed limits and attempts
 

@@ -164,7 +164,7 @@ Review of the first circuit
 The first circuit was reviewed by reading its netlists and waveforms, rerunning its benches,
 running the whole CI on a clean clone and running the array bench on a table kept apart from
 the project. Results below name their run: the CI run of commit 97540dd, which was stopped after its
-whole-macro runs, or a ``signoff sim`` run of one bench.
+whole-macro runs, a ``signoff sim`` run of one bench, or the CI run of commit 749e40a.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
        is high through the write-back, and the column sense is a clocked latch against a
        replica reference, so a line must fall by the reference step and the latch offset.
      - ``make devices`` (table in ``doc/notes.md``), ``read_time`` and the match-line rows at
-       every corner. CI run of commit 104a99e: no wrong read trit in the read bench at any corner, but t_read 3.76 ns at ss (open in ``signoff/pending``); match-line fall 0.46 to 0.87 ns at ss in the runs with a value.
+       every corner. CI run of commit 749e40a: met, t_read 2.80 ns at ss with the reference step at 2.5 um, no wrong read trit at any corner; match-line fall 0.23 to 0.86 ns in all 100 runs, 0.46 to 0.86 ns at ss.
    * - R2
      - Three benches judged ss with the fs timing windows.
      - serious
@@ -195,12 +195,12 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
      - serious
      - A transistor-level periphery of 3,961 MOS, and ``.ci/run`` sizes its parallel runs to
        the machine's memory and cores.
-     - The README's times and memory of the CI run. 3,982 MOS. CI run of commit 104a99e: 84 minutes on 8 cores, 478 CPU minutes and 3.46 GB at most in one run, open against 30 minutes and 150 CPU minutes (``signoff/pending``).
+     - The README's times and memory of the CI run. 3,982 MOS. CI run of commit 749e40a: 71.5 minutes on 8 cores, 377.5 CPU minutes and 3.46 GB at most in one run, open against 30 minutes and 150 CPU minutes (``signoff/pending``).
    * - R4
      - Seven edge rows pending, and the array read 9 trits wrong at fs.
      - serious
      - New timing block, every edge row at every corner, line precharge and order rows added.
-     - Rows ``edge_*`` and ``function``. CI run of commit 104a99e: every edge row met at every corner except ``edge_line_precharge_slow`` at sf and fs; array bench 0 wrong checks at ss, 3 at fs, 5 at sf, 16 at tt, 87 at ff (open).
+     - Rows ``edge_*`` and ``function``. CI run of commit 749e40a: every edge row met at every corner except ``edge_line_precharge_slow`` at sf and fs (open); array bench 0 wrong checks of 928 at every corner, once its step was cut to 0.1 ns (the misses of earlier runs came from 1 ns steps across the column latch clock, ``doc/notes.md``).
    * - R5
      - Thin margins: the read clamp 29 mV at fs, ``edge_sel_margin`` 10 ps at ff, and a wide
        spread of ``ml_match_margin`` at fs.
@@ -209,7 +209,7 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
        ``read_x_neighbours_mc`` at fs, and ``edge_sel_margin`` at least 0.1 ns, now counting
        RLEN as well as WLEN and WBEN.
      - Rows ``read_x_neighbours``, ``read_x_neighbours_mc``, ``edge_sel_margin`` and
-       ``ml_match_margin``. ``edge_sel_margin`` 0.112 ns at ff, 0.177 ns at tt, 0.286 ns at ss. ``read_x_neighbours`` misses at every corner (35 to 125 mV, open); the sampled row is not yet run.
+       ``ml_match_margin``. CI run of commit 749e40a: ``edge_sel_margin`` 0.113 ns at ff, 0.177 ns at tt, 0.286 ns at ss; ``read_x_neighbours`` 15 mV or more at every corner, ``read_x_neighbours_mc`` 33 mV or more in 20 samples at fs; ``ml_match_margin`` 420 mV or more. At the ff 1.62 V crossing the X-neighbour margin is -7.7 mV (open under ``crossings``).
    * - R6
      - At fs a word that matched in one search and misses in the next still reported a match,
        because SAE reached only 1.39 to 1.58 V and the output latch did not flip.
@@ -217,12 +217,12 @@ whole-macro runs, or a ``signoff sim`` run of one bench.
      - The match-line sense has no output latch, MATCH follows the latch in either direction,
        and ``edge_sae_width`` holds SAE at 0.95 VDD at every corner. The project's table has
        eight consecutive match, miss and match searches with X trits on the columns.
-     - Rows ``edge_sae_width`` and ``function`` (``tests/cases/routing.case``). ``edge_sae_width`` met at tt, ff and ss (timing bench, present commit) and at sf and fs (commit 97540dd). The array bench still gives false matches at tt, sf and ff (open).
+     - Rows ``edge_sae_width`` and ``function`` (``tests/cases/routing.case``). CI run of commit 749e40a: ``edge_sae_width`` met at every corner, and the array bench gives no wrong match at any corner.
    * - R7
      - The crossings had not been run.
      - open
      - ``make crossings`` runs each block's shortest bench at the crossings.
-     - Not run on the present design (``signoff/pending``).
+     - Run on commit 8b9ef72, figures in ``doc/notes.md``; six misses, none mended yet, listed under ``crossings`` in ``signoff/pending``.
 
 Review of the revised plan
 --------------------------
@@ -242,26 +242,26 @@ Review of the revised plan
      - Column latch against a tracking reference, less bit-line capacitance, a short line
        hold (compare start to release about 1.6 ns at tt), and the X budget on the real hold.
      - ``make devices``, ``read_time`` and ``search_energy``, with ``e_search_nox_pj`` beside
-       it. ``read_time`` missed at ss only (3.75 ns); ``search_energy`` not yet rerun.
+       it. CI run of commit 749e40a: ``read_time`` met (2.80 ns at ss); ``search_energy`` 39.70 pJ, 35.78 pJ without X cells, open.
    * - 12
      - A wide, short Tw gains little in a real write, because the line reaches only the
        precharge level.
      - serious
      - The write-back drives a high line to VDD through pMOS, and the written level is rated by
        a transient write through the real driver.
-     - ``make devices`` and the read bench's ``v_high``. Read bench stored high after the refresh: 0.82 V at ss, 1.08 V at tt.
+     - ``make devices`` and the read bench's ``v_high``. Read bench stored high after the refresh (CI run of commit 749e40a): 0.81 V at ss, 1.08 V at tt.
    * - 13
      - The sense clock at evaluate + 3.0 ns falls after the timing block's release.
      - serious, fixed by a statement
      - EVAL and the release stay where the timing block puts them, and the bench says that the
        latches read an isolated line.
-     - The match-line rows at every corner. The timing block now holds the match lines evaluated until the next CLK rise, because a sense clock at evaluate + 3.0 ns had read precharged lines at tt and ff. Match-line bench met at ff and ss; one of two samples gives no value at tt (open).
+     - The match-line rows at every corner. The timing block now holds the match lines evaluated until the next CLK rise, because a sense clock at evaluate + 3.0 ns had read precharged lines at tt and ff. CI run of commit 749e40a: the match-line rows met at every corner, with a value in all 200 runs.
    * - 14
      - The CI budget omitted the sampled X-neighbour margin and the clamp fault.
      - serious
      - The X-neighbour margin is sampled at fs only, and the clamp fault stays on the unsampled
        row.
-     - The README's times. Open: the estimate is about 380 CPU minutes against 150.
+     - The README's times. CI run of commit 749e40a: 377.5 CPU minutes against 150, open (``ci_time``).
    * - 15
      - The suggested model fault cannot be caught by ``model_match_delay``.
      - serious
@@ -295,20 +295,20 @@ precharge) was read by one reviewer against the specification before design work
      - DIS while the previous word line is still up discharges a stored high.
      - fatal
      - DIS from the guard, once the local WL is below 0.3 V.
-     - Row ``edge_dis_wl``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd.
+     - Row ``edge_dis_wl``. Timing bench: met at every corner in the CI run of commit 749e40a.
    * - L3
      - RL high through the write-back contradicts the row ``edge_writeback_rl``.
      - note
      - The row is dropped. The hazard it guarded (a read word's XOR node charging a stored
        high) is covered by the stored high measured after the refresh in the read bench and
        by ``edge_writeback_order``.
-     - Row ``edge_writeback_order`` and the read bench's ``v_high``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd; stored high 0.82 V at ss.
+     - Row ``edge_writeback_order`` and the read bench's ``v_high``. Timing bench: met at every corner in the CI run of commit 749e40a; stored high 0.81 V at ss in the same run.
    * - L4
      - A stored low beside 15 X words rises once WBEN or the XOR precharge turns on before WL
        falls.
      - serious
      - WL falls at least 0.1 ns before WBEN and the XOR precharge.
-     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd; stored low 152 mV at tt and 248 mV at ff after the refresh (read bench), to be explained.
+     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. Timing bench: met at every corner in the CI run of commit 749e40a; stored low after the refresh (read bench, same run) 95 mV at tt and 168 mV at ff; not explained further.
    * - L5
      - ``read_time`` names an inverter trip, and a clocked latch has none.
      - note
@@ -320,19 +320,19 @@ precharge) was read by one reviewer against the specification before design work
        case.
      - serious
      - An own row at sf 85 C 1.62 V.
-     - Row ``retention_sf``. Not yet run on the present design.
+     - Row ``retention_sf``. CI run of commit 749e40a: 0 errors.
    * - L7
      - Registers that change before WLEN and WBEN fall open the newly selected word.
      - serious
      - Register outputs slowed after sampling, margin at least 0.1 ns.
-     - Row ``edge_sel_margin``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd, now counting RLEN.
+     - Row ``edge_sel_margin``. Timing bench: met at every corner in the CI run of commit 749e40a, now counting RLEN.
    * - L8
      - The ss window may not hold compare, sense and write-back within 10 ns.
      - serious
      - Edge table bounds at ss, and the release before the next CLK.
-     - Rows ``edge_release`` and ``edge_writeback_length``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd.
+     - Rows ``edge_release`` and ``edge_writeback_length``. Timing bench: met at every corner in the CI run of commit 749e40a.
    * - L9
      - DRV rising while a word's PREN is still on discharges through Tpre.
      - serious
      - Every PREN off before DRV and HOLD rise at compare start.
-     - Row ``edge_compare_order``. Timing bench: met at tt, ff and ss on the present commit, and at sf and fs on commit 97540dd after the PREN pull-up grew to 5 um.
+     - Row ``edge_compare_order``. Timing bench: met at every corner in the CI run of commit 749e40a after the PREN pull-up grew to 5 um.

@@ -61,26 +61,28 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-Nothing here is signed off: the last CI run ended SIGNOFF FAIL, and every open row is listed
-in `signoff/pending`. The figures come from that run, `.ci/run` on a clean clone of commit
-104a99e with an empty HOME (8 cores, 24 GB, six runs in parallel); later commits change only
-documents and the pending list. The periphery is the schematic with estimated wire loads,
-and every full word row in the benches is the drawn row, extracted (capacitance only).
+Nothing here is signed off: the last CI run ended SIGNOFF OPEN for `shel`, with every open
+row listed in `signoff/pending`, and SIGNOFF PASS for the drawn row `shel_row`. The figures
+come from that run, `.ci/run` on a clean clone of commit 749e40a with an empty HOME (8 cores,
+24 GB, six runs in parallel); later commits change only documents and the pending list's
+reasons. The periphery is the schematic with estimated wire loads, and every full word row in
+the benches is the drawn row, extracted (capacitance only).
 
 | row | limit | result |
 |---|---|---|
-| function_typical | 0 wrong checks | 16 of 928 at tt (three reads return X) |
-| function | 0 wrong checks at every corner | 0 at ss, 3 at fs, 5 at sf, 16 at tt, 87 at ff |
-| ml_fall | at most 2.0 ns | 0.23 to 0.87 ns in 96 of 100 runs; 4 runs hang in their operating point and give no value |
-| sense_settle | at most 3.5 ns | 3.16 to 3.37 ns in the same 96 runs |
-| ml_match_margin | at least 250 mV, 85 C | 420 mV or more at every corner (mean less 3 sigma of the runs with a value); 2 runs give no value |
-| read_time | at most 3.0 ns | 3.76 ns at ss, 0.39 to 1.54 ns elsewhere |
-| read_x_neighbours (own) | at least 0 mV | 61 to 115 mV; 78 mV or more in 20 samples at fs |
-| retention | 0 errors after 2 us | 0 in every sample at fs; 1 to 17 in 5 of 20 samples at ff |
+| function_typical | 0 wrong checks | 0 of 928 at tt |
+| function | 0 wrong checks at every corner | 0 of 928 at tt, ss, ff, sf and fs |
+| ml_fall | at most 2.0 ns | 0.23 to 0.86 ns in all 100 runs (20 samples at each corner) |
+| sense_settle | at most 3.5 ns | 3.15 to 3.34 ns in the same runs |
+| ml_match_margin | at least 250 mV, 85 C | 420 mV or more at every corner (mean less 3 sigma of 20 samples) |
+| read_time | at most 3.0 ns | 2.80 ns at ss, 0.35 to 1.14 ns elsewhere |
+| read_x_neighbours (own) | at least 0 mV | 15 mV or more at every corner; 33 mV or more in 20 samples at fs |
+| retention | 0 errors after 2 us | 0 in every sample at ff and fs (20 each) |
 | retention_sf (own) | 0 errors | 0 |
-| search_energy | at most 25 pJ | 39.64 pJ |
-| colsense_offset, colsense_offset_rise (own) | 25 and 35 mV | 18.0 and 24.0 mV (3 sigma of 20 samples, tt) |
+| search_energy | at most 25 pJ | 39.70 pJ (35.78 pJ for the same search without X cells) |
+| colsense_offset, colsense_offset_rise (own) | 25 and 35 mV | 19.0 and 23.3 mV (3 sigma of 20 samples, tt) |
 | edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.617 and 0.584 ns at sf and fs against 0.7) |
+| faults | each planted fault caught | the read-clamp fault fails `read_x_neighbours` at every corner (-515 to -45 mV) |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
 `signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the
@@ -91,14 +93,24 @@ row's own match-line fall at tt, ss and ff on the extracted row. It is 96.58 x 6
 
 ### Run time
 
-The CI run of commit 104a99e took 84 minutes on 8 cores and 478 CPU minutes (user plus
+The CI run of commit 749e40a took 71.5 minutes on 8 cores and 377.5 CPU minutes (user plus
 system), with a peak of 3.46 GB in one ngspice run (`/usr/bin/time -v .ci/run`). The aims
-are 30 minutes and 150 CPU minutes, and at this rate CI would not finish within two hours on
-a 2-core machine. About 180 CPU minutes are six match-line runs that hang in their operating
-point until signoff's 30-minute time-out; the five whole-macro runs and the 200 match-line
-runs take most of the rest. The shortfall is listed in `signoff/pending`.
+are 30 minutes and 150 CPU minutes, and at this rate CI would need about three hours on a
+2-core machine. Each bench's runs in that run, with six in parallel:
 
-The crossings (`make crossings`) were not run on this design.
+| bench | runs | time a run | memory a run | sum of run times |
+|---|---|---|---|---|
+| array (whole macro) | 5 | 21 to 24 min | 3.46 GB | 112 min |
+| retention | 41 | 128 to 180 s | about 1.5 GB | 108 min |
+| mlsense | 200 | 21 to 53 s | about 1.0 GB | 108 min |
+| energy (whole macro) | 1 | 17 min | 3.46 GB | 17 min |
+| read | 25 | 22 to 41 s | about 0.9 GB | 14 min |
+| timing | 5 | 104 to 126 s | about 1.5 GB | 10 min |
+| colsense | 20 | 6 to 10 s | about 0.3 GB | 2.5 min |
+
+The memory of the smaller benches is from scratch runs of the same decks. The shortfall is
+listed in `signoff/pending`. The crossings (`make crossings`, outside CI) were run on commit
+8b9ef72, and `doc/notes.md` gives their figures.
 
 ## Running it
 

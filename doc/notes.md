@@ -149,6 +149,16 @@ word to one pair keeps that word's estimated row wires, and `shel_column_segment
 wire outside the rows, to the drivers and the sense, is 4 fF a line. A reduced word's
 evaluate line is estimated as 36 fF (`shel_eval_rest`).
 
+### Time steps of the benches
+A latch that decides inside one time step has two solutions there, and ngspice's error
+control does not always cut a step that spans a clock edge coming after a quiet stretch. Every
+bench with a column or match-line latch therefore keeps its steps at 0.1 ns or less through
+its clocked cycles: the array and energy benches by their maximum step, the read and
+match-line benches by their 50 ps print step (ngspice's default maximum), the column-sense
+bench by 20 to 25 ps, and the retention bench, which must step through microseconds of hold,
+by a generated source whose corners, 0.2 ns apart through each clocked cycle, make ngspice
+restart its step; its steps still grow to 10 ns while the words hold.
+
 ## Design failures
 
 Every figure here is from the schematic with estimated wire loads: from the bench named in the
@@ -301,17 +311,19 @@ buys the ss read with the margin at that crossing.
 
 ## Missed limits and attempts
 
-Best figures are from the CI run of commit 104a99e (schematic periphery, extracted row)
-unless the row names another run.
+Figures are from the CI run of commit 749e40a (schematic periphery, extracted row) unless the
+row names another run. The first four rows are met in that run and stay here for their
+history.
 
-| row | best figure | attempts so far |
+| row | figure | attempts |
 |---|---|---|
-| read_time at ss -40 C | 3.76 ns against 3.0 ns | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled; 3: the reference step cut to 2.6 and 2.5 um (read bench): 2.99 and 2.84 ns at ss, but writes stored X at ff, at fs, and in 2 of 4 mismatch samples at fs, because the code-0 line then floated in writes; 4: with HOLD in writes, the step cut to 2.7 and 2.5 um (read bench, 2 samples at fs): 3.11 and 2.80 ns at ss, and every read and write right at every corner; at ff the falling line was already under the reference when the line precharge ended, which the read measurement then counted as no read, and now counts as read at the precharge's end (0.35 ns at ff). The step is 2.5 um |
-| function at tt, sf, fs and ff | 16, 5, 3 and 87 wrong checks of 928, 0 at ss; the prepare-gate change alone gave 0 at tt and 123 at ff (`signoff sim` array runs) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold. The misses left are reads that return X at tt and writes that store X at ff |
-| retention at ff | 1 to 17 errors in 5 of 20 samples, 0 in the others and at fs | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back (of two probe samples, one wrote one X) |
-| ml_fall, sense_settle, ml_match_margin | met in every run with a value; 6 runs hang in their operating point | 1: the prepare gate fixed the tt samples without value; the hangs came with the input registers added to the bench and are not yet addressed |
-| search_energy | 39.64 pJ against 25 pJ | none yet. Breakdown by block from a scratch run of the energy bench at tt (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all as in CI): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages; their ratioed keepers and slow delay edges have not yet been measured one by one |
+| read_time at ss -40 C | met: 2.80 ns against 3.0 ns (3.76 ns in the CI run of 104a99e) | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled; 3: the reference step cut to 2.6 and 2.5 um (read bench): 2.99 and 2.84 ns at ss, but writes stored X at ff, at fs, and in 2 of 4 mismatch samples at fs, because the code-0 line then floated in writes; 4: with HOLD in writes, the step cut to 2.7 and 2.5 um (read bench, 2 samples at fs): 3.11 and 2.80 ns at ss, and every read and write right at every corner; at ff the falling line was already under the reference when the line precharge ended, which the read measurement then counted as no read, and now counts as read at the precharge's end (0.35 ns at ff). The step is 2.5 um; the X-neighbour margin it leaves at the ff 1.62 V crossing is listed under Crossings |
+| function at tt, sf, fs and ff | met: 0 wrong checks at every corner (16, 5, 3 and 87 in the CI run of 104a99e) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold; 6: the array bench's step cut from 1 ns to 0.1 ns, which removed every miss left (see the array row of the design failures) |
+| retention at ff | met: 0 errors in every sample at ff and fs (1 to 17 in 5 of 20 ff samples in the CI run of 104a99e) | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back; 4: the pacer that keeps the deck's steps short through every clocked cycle |
+| ml_fall, sense_settle, ml_match_margin | met: every one of the 200 runs has a value (0.23 to 0.86 ns, 3.15 to 3.34 ns, 420 mV or more) | 1: the prepare gate fixed the tt samples without value; 2: `rshunt` in the match-line bench, so that the operating point converges for every sample |
+| search_energy | 39.70 pJ against 25 pJ | none yet. Breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages; their ratioed keepers and slow delay edges have not yet been measured one by one |
 | edge_line_precharge_slow at sf and fs | 0.617 and 0.584 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um; 2: L 21 um; 3: L 28 um (timing bench, scratch run): 0.767 and 0.726 ns at sf and fs, but the line then has 0.109 ns less than `edge_rdlat_rl` asks at tt (slack -0.109 ns), because RDLAT does not move with the precharge end; not adopted. Meeting it needs RDLAT later at tt, which the write-back's length at ss (0.224 ns slack) leaves little room for |
+| CI time | 71.5 minutes on 8 cores and 377.5 CPU minutes against 30 and 150 | 1: the lean periphery (7,436 to 3,982 MOS); 2: the match-line operating point, which removed six 30-minute hangs (478 to 377.5 CPU minutes, with the array and retention benches' shorter steps added) |
 
-Fewer than three attempts aimed at the row itself are recorded for several of these, and none
-is claimed out of reach.
+Fewer than three attempts aimed at the row itself are recorded for search_energy and the CI
+time. edge_line_precharge_slow has three; none of the three open rows is claimed out of reach.

@@ -321,7 +321,7 @@ history.
 | function at tt, sf, fs and ff | met: 0 wrong checks at every corner (16, 5, 3 and 87 in the CI run of 104a99e) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold; 6: the array bench's step cut from 1 ns to 0.1 ns, which removed every miss left (see the array row of the design failures) |
 | retention at ff | met: 0 errors in every sample at ff and fs (1 to 17 in 5 of 20 ff samples in the CI run of 104a99e) | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back; 4: the pacer that keeps the deck's steps short through every clocked cycle |
 | ml_fall, sense_settle, ml_match_margin | met: every one of the 200 runs has a value (0.23 to 0.86 ns, 3.15 to 3.34 ns, 420 mV or more) | 1: the prepare gate fixed the tt samples without value; 2: `rshunt` in the match-line bench, so that the operating point converges for every sample |
-| search_energy | 39.70 pJ against 25 pJ | none yet. Breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages; their ratioed keepers and slow delay edges have not yet been measured one by one |
+| search_energy | 39.70 pJ against 25 pJ | none yet. Breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages; their ratioed keepers and slow delay edges have not yet been measured one by one. A second scratch run (the energy bench at tt on commit b2284f1, saving the channel current of each of the timing block's 119 pMOS with their source at VDD) gives 22.9 pJ through those channels in the same search cycle; its difference from the block's 19.9 pJ of net supply charge is not reconciled. By device: the EVALG driver 2.11 pJ and its first stage 0.45 pJ, the BLPRE driver 2.06 pJ, the BLPRE gate's pMOS on the read line 1.57 pJ, DRV 1.04 pJ, HOLD 1.04 and 0.81 pJ, the CLKI buffer 0.99 pJ, its late copy 0.97 pJ, the guard driver 0.82 pJ and the read line driver 0.74 pJ; every other device draws under 0.62 pJ. The bulk is thus the global enables' loads, as the hand estimate said; BLPRE alone carries 16 column-reference pull-ups of 12 um and 32 line pull-ups of 6 um, so the next attempt is smaller pull-ups and evaluate devices, against the line-precharge rows |
 | edge_line_precharge_slow at sf and fs | 0.617 and 0.584 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um; 2: L 21 um; 3: L 28 um (timing bench, scratch run): 0.767 and 0.726 ns at sf and fs, but the line then has 0.109 ns less than `edge_rdlat_rl` asks at tt (slack -0.109 ns), because RDLAT does not move with the precharge end; not adopted. Meeting it needs RDLAT later at tt, which the write-back's length at ss (0.224 ns slack) leaves little room for |
 | CI time | 71.5 minutes on 8 cores and 377.5 CPU minutes against 30 and 150 | 1: the lean periphery (7,436 to 3,982 MOS); 2: the match-line operating point, which removed six 30-minute hangs (478 to 377.5 CPU minutes, with the array and retention benches' shorter steps added) |
 

@@ -122,8 +122,9 @@ proc retention::write_deck {path} {
     set rises [concat $writes $written]
     foreach search $searches { lappend rises [lindex $search 2] }
     lappend rises [expr {[lindex $searches 1 2] + $period}] [expr {[lindex $searches end 2] + $period}]
+    set rises [lsort -real -unique $rises]
     set clock {}
-    foreach t [lsort -real -unique $rises] {
+    foreach t $rises {
         lappend clock $t 1 [expr {$t + $period / 2}] 0
     }
 
@@ -148,7 +149,7 @@ proc retention::write_deck {path} {
     puts $out "* a corner every $pace ns through each clocked cycle: ngspice cuts its step at every"
     puts $out "* corner, so that no step spans the decision of a column or match-line latch, while"
     puts $out "* the steps grow to the bench's 10 ns where the words hold and the clock rests"
-    puts $out "vpace pace 0 [pacer [lsort -real -unique $rises]]"
+    puts $out "vpace pace 0 [pacer $rises]"
     puts $out "rpace pace 0 1k"
     puts $out "xclk1 s_clk VSS VSS VDD VDD b_clk sky130_fd_sc_hd__inv_2"
     puts $out "xclk2 b_clk VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_8"

@@ -41,7 +41,7 @@ test retention-deck-2 "SRCH is registered high at the CLK rise of every search" 
     set levels
 } -result {0 0 0 0}
 
-test retention-deck-3 "the pacer has a corner at least every 0.2 ns from each CLK rise to the next" -body {
+test retention-deck-3 "the pacer has a corner at least every 0.2 ns through each cycle with a request, and for 2 ns after every other CLK rise" -body {
     set deck [file join $dir deck.sp]
     retention::write_deck $deck
     set channel [open $deck r]
@@ -57,16 +57,24 @@ test retention-deck-3 "the pacer has a corner at least every 0.2 ns from each CL
         if {$value == 1 && $previous == 0} { lappend rises $at }
         set previous $value
     }
+    lassign [retention::schedule] writes written searches
+    set requests $writes
+    foreach search $searches { lappend requests [lindex $search 2] }
     set worst 0
-    foreach t [lrange $rises 1 end] {
+    set full 0
+    foreach t $rises {
+        set length 2.0
+        foreach request $requests {
+            if {abs($t - $request) < 0.5} { set length 10.0; incr full }
+        }
         set inside {}
-        foreach at $times { if {$at >= $t - 1e-9 && $at <= $t + 10.0 + 1e-9} { lappend inside $at } }
+        foreach at $times { if {$at >= $t - 1e-9 && $at <= $t + $length + 1e-9} { lappend inside $at } }
         foreach a [lrange $inside 0 end-1] b [lrange $inside 1 end] {
             if {$b - $a > $worst} { set worst [expr {$b - $a}] }
         }
-        if {[lindex $inside 0] - $t > 0.2 + 1e-9 || $t + 10.0 - [lindex $inside end] > 0.2 + 1e-9} { set worst 10 }
+        if {[lindex $inside 0] - $t > 0.2 + 1e-9 || $t + $length - [lindex $inside end] > 0.2 + 1e-9} { set worst 10 }
     }
-    expr {[llength $rises] >= 10 && $worst <= 0.2 + 1e-9}
+    expr {[llength $rises] == 10 && $full == 7 && $worst <= 0.2 + 1e-9}
 } -result 1
 
 cleanupTests

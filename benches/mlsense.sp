@@ -6,12 +6,12 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * clock and requests: write word b and the load words, write word a, then search
-vclk s_clk 0 pulse(0 {vdd} 10n 0.1n 0.1n 4.9n 10n)
+vclk s_clk 0 pulse(0 {vdd} 2n 0.1n 0.1n 4.9n 10n)
 xclk1 s_clk VSS VSS VDD VDD b_clk sky130_fd_sc_hd__inv_2
 xclk2 b_clk VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_8
-vwr s_wr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
+vwr s_wr 0 pwl(0 0 17n 0 17.1n {vdd})
 xwr s_wr VSS VSS VDD VDD WR sky130_fd_sc_hd__inv_2
-vsrch s_srch 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+vsrch s_srch 0 pwl(0 {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd})
 xsrch s_srch VSS VSS VDD VDD SRCH sky130_fd_sc_hd__inv_2
 vrd s_rd 0 {vdd}
 xrd s_rd VSS VSS VDD VDD RD sky130_fd_sc_hd__inv_2
@@ -21,32 +21,33 @@ xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN
 xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN sae_timing clki VSS shel_global_wires
 
 * the sense clock of both latches rises 3.0 ns after the evaluate edge; .control finds the
-* edge, sets tsense and resumes; before the first CLK edge, seven pulses of 0.7 ns serve the
-* trip search
-vtsense tsense 0 0.4
-vtoff toff 0 1.1
+* edge, sets tsense and resumes; in the first write cycle, which leaves PRECHN low and EVAL
+* off, seven pulses of 0.7 ns serve the trip search
+vtsense tsense 0 2.4
+vtoff toff 0 3.1
 bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p)) * min(1, max(0, (v(toff) * 1e-9 - time) / 100p))
 rsae s_sae SAE 50
 csae SAE VSS 16f
 
-* select and data pins, set up 5 ns before the CLK rise that their registers sample on
-vselb s_selb 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd})
+* select and data pins, set up 5 ns before the CLK rise that their registers sample on, and
+* from the start for the first
+vselb s_selb 0 pwl(0 0 7n 0 7.1n {vdd})
 xselb s_selb VSS VSS VDD VDD pin_SEL_B sky130_fd_sc_hd__inv_2
 xreg_SEL_B CLKI pin_SEL_B SEL_B SEL_B_n VDD VSS shel_dff
 xselbw SEL_B VSS shel_bit_wire
-vsela s_sela 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd})
+vsela s_sela 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd})
 xsela s_sela VSS VSS VDD VDD pin_SEL_A sky130_fd_sc_hd__inv_2
 xreg_SEL_A CLKI pin_SEL_A SEL_A SEL_A_n VDD VSS shel_dff
 xselaw SEL_A VSS shel_bit_wire
 
 * trit code of columns 0 and 1: word b and the loads x then 0, word a 1 then 0, key 0 then 0
-vd1_0 s_d1_0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
+vd1_0 s_d1_0 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0)
 xd1_0 s_d1_0 VSS VSS VDD VDD pin_d1_0 sky130_fd_sc_hd__inv_2
 xreg_d1_0 CLKI pin_d1_0 d1_0 d1n_0 VDD VSS shel_dff
-vd0_0 s_d0_0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
+vd0_0 s_d0_0 0 pwl(0 0 17n 0 17.1n {vdd})
 xd0_0 s_d0_0 VSS VSS VDD VDD pin_d0_0 sky130_fd_sc_hd__inv_2
 xreg_d0_0 CLKI pin_d0_0 d0_0 d0n_0 VDD VSS shel_dff
-vd1_1 s_d1_1 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vd1_1 s_d1_1 0 0
 xd1_1 s_d1_1 VSS VSS VDD VDD pin_d1_1 sky130_fd_sc_hd__inv_2
 xreg_d1_1 CLKI pin_d1_1 d1_1 d1n_1 VDD VSS shel_dff
 vd0_1 s_d0_1 0 {vdd}
@@ -169,7 +170,7 @@ vforce_b force_b VSS 0.9
 * every node gets 1e12 ohm to ground: the XOR, storage and match-line nodes float at DC, and
 * without a path the operating point failed in 13 of 200 CI runs, after which ngspice's
 * transient operating point ran past the 30-minute time-out in 6; 1 pA at 1 V moves a 16 fF
-* node by 0.1 mV in the 46 ns of the run
+* node by 0.1 mV in the 38 ns of the run
 .option rshunt=1e12
 
 .control
@@ -185,8 +186,8 @@ set hi_b = 1.3
 set mid_a = 0.9
 set mid_b = 0.9
 let step = 0
-stop when time > 1n
-tran 50p 46n
+stop when time > 3n
+tran 50p 38n
 while step < 7
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set half = "$&half"
@@ -210,9 +211,9 @@ while step < 7
   if step < 7
     alter vforce_a dc = $mid_a
     alter vforce_b dc = $mid_b
-    let t_on = step * 1.2 + 0.4
-    let t_off = step * 1.2 + 1.1
-    let t_read = (step * 1.2 + 1.0) * 1e-9
+    let t_on = step * 1.2 + 2.4
+    let t_off = step * 1.2 + 3.1
+    let t_read = (step * 1.2 + 3.0) * 1e-9
     alter vtsense dc = $&t_on
     alter vtoff dc = $&t_off
     set t_read = "$&t_read"
@@ -236,7 +237,7 @@ alter rforce_b = 1e15
 alter vtsense dc = 1e6
 alter vtoff dc = 1e7
 delete all
-stop when time > 30n
+stop when time > 22n
 resume
 delete all
 stop when v(EVALG) > $half

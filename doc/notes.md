@@ -140,6 +140,9 @@ the line release stay where the timing block puts them, so the latches read an i
 match line. Every step of the latch's trip search starts from the same operating point, with
 the match line forced to 0.9 V, and then moves the line to its level, because an operating
 point per level failed to converge for some mismatch samples and then ran for 20 minutes.
+The trip search runs in the first write cycle, where PRECHN stays low and EVAL stays off,
+so that it adds no time to the run, and the match lines are released one cycle before the
+search.
 
 ### Drawn row in the benches
 Every full word row in the benches is the extracted row (capacitance only), which carries its
@@ -156,8 +159,20 @@ bench with a column or match-line latch therefore keeps its steps at 0.1 ns or l
 its clocked cycles: the array and energy benches by their maximum step, the read and
 match-line benches by their 50 ps print step (ngspice's default maximum), the column-sense
 bench by 20 to 25 ps, and the retention bench, which must step through microseconds of hold,
-by a generated source whose corners, 0.2 ns apart through each clocked cycle, make ngspice
-restart its step; its steps still grow to 10 ns while the words hold.
+by a generated source whose corners, 0.2 ns apart through each cycle with a request and for
+2 ns after every other CLK rise, make ngspice restart its step; its steps still grow to
+10 ns while the words hold. A CLK rise with no request only ends a write-back or a search,
+and no latch decides after it.
+
+A smooth pacer was tried instead of the corners: a 0.7 GHz sine on 1 pF, gated to the same
+cycles, bounds the step through ngspice's own error control and restarts nothing. It took
+the retention run at ff from 3,635 to 2,092 time points, but samples 2 and 3 then gave 17
+and 9 errors, as without any pacer, so it was not adopted.
+
+Every configuration runs ngspice with device bypass, which skips the evaluation of a device
+whose terminal voltages did not move. On the CI decks of 749e40a it cut a match-line run
+by 17 %, a read run at ss by 14 % and a retention run at ff by 13 %, and moved their
+figures by at most 3 mV and 4 ps.
 
 ## Design failures
 

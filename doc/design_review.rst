@@ -308,7 +308,7 @@ precharge) was read by one reviewer against the specification before design work
        falls.
      - serious
      - WL falls at least 0.1 ns before WBEN and the XOR precharge.
-     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. Timing bench: met at every corner in the CI run of commit 749e40a; stored low after the refresh (read bench, same run) 95 mV at tt and 168 mV at ff; not explained further.
+     - Rows ``edge_wl_low``, ``edge_rdlat_reset``, and the read bench's ``v_low_mv``. Timing bench: met at every corner in the CI run of commit 749e40a; stored low after the refresh (read bench, same run) 95 mV at tt and 168 mV at ff. In that run's ff waveforms the low line sits at 83 mV through the write-back, because the X cells of the 15 other words conduct into it from the high line (1.52 V), and the node is written to that level; once WL is low, the line's discharge and precharge for the next cycle (0.13 to 1.32 V) lift the floating node by a further 90 mV.
    * - L5
      - ``read_time`` names an inverter trip, and a clocked latch has none.
      - note

@@ -33,8 +33,10 @@ high through the write-back, so the selected word's XOR node is at 0 V and Tc's 
 formed while the stored level is set, as in a read, and a read loses nothing to the coupling
 of that channel (about 35 mV when the level is set with the XOR node high or floating). The
 write-back pMOS carries the Tc and Trx current of every cell written high, and the
-write-back pull-down holds a low line near 0 V against the X cells of the other 15 words,
-which conduct from the high line while the XOR precharge is off. A scratch run of one cell on a 40 fF
+write-back pull-down holds a low line against the X cells of the other 15 words, which
+conduct from the high line while the XOR precharge is off. At ff 85 C the low line still
+sits at 83 mV (read bench, CI run of 749e40a), and the line's precharge for the next cycle
+lifts the written low by a further 90 mV once WL is low. A scratch run of one cell on a 40 fF
 line at ss -40 C 1.62 V, through a 3.5 ns pulse, gave 0.826 V after the word line falls,
 against 0.745 V for the first circuit.
 

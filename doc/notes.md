@@ -283,6 +283,7 @@ schematic, or from the read bench where the row says so.
 | match-line bench | 6 of 200 runs in the CI run of 104a99e hung in their operating point (gmin and source stepping failed, then the transient operating point ran past signoff's 30-minute time-out), at samples 6, 10 and 17 | the XOR, storage and match-line nodes have no DC path, so for some mismatch draws the operating point does not converge: 13 of the 200 CI runs had failed gmin and source stepping, and 6 of those never left the transient operating point. The CI decks of all 13, rerun with ngspice as signoff runs it, converged in 18 to 37 s each with 1e12 ohm from every node to ground, after tt sample 17 was first seen to hang again unchanged; with `itl1=500` alone, at least 5 of the 13 still went into the transient operating point (those runs were stopped after a minute) | `.option rshunt=1e12` in the match-line bench; 1 pA at 1 V moves a 16 fF node by 0.1 mV in the 46 ns run. A `signoff sim` of the bench at tt with 17 samples gave a value in every run (ml_fall 0.31 to 0.43 ns) |
 | array | three reads at tt returned X, with the held line 110 mV above the column reference at RDLAT (probe run, column 13 of word 13), and at ff one write stored X in every trit of word 1 with the held line 220 mV above the reference at the capture, and four reads returned X in every trit (87 wrong checks) | the bench's 1 ns maximum step: in the tt probe, the three failing reads are exactly the three read cycles whose step across the RDLAT edge was 0.26 to 0.275 ns, after steps of 0.40 to 0.42 ns in the quiet part of the cycle, against 0.02 to 0.14 ns in every read that came out right; within one such step the latch's positive feedback has two solutions and Newton's method settles on either | the array bench steps at most 0.1 ns: 0 wrong checks of 928 at tt, ff, sf and fs (`signoff sim` array runs, 1,120 to 1,250 s each against 970 to 1,150 s with 1 ns steps), and at tt and ff also with 0.05 ns steps; the energy bench takes the same 0.1 ns |
 | retention bench | 1 to 17 errors in 5 of 20 mismatch samples at ff (CI run of 104a99e), from writes that stored X | the same cause: the bench steps up to 10 ns so that the 2 and 5 us holds cost little, and the clocked cycles got no tighter bound than ngspice's own error control | a generated pacer source of no function has a corner every 0.2 ns from each CLK rise to the next, and ngspice cuts its step at every corner, while the steps still grow to 10 ns through the holds: samples 1 to 3 at ff (2 and 3 had 1 and 17 errors) give 0 errors, 115 s a run against about 75 s; `.option trtol=1` also gave 0 errors at 168 s a run and was not adopted |
+| shel_timing | with the line precharge and hold gates cut for energy, SAE rose 0.033 ns short of 1.9 ns after evaluate at tt, and the guard came 0.014 ns early (a scratch copy of the timing bench at tt, with a 0 V source in the supply of each device) | the lighter hold gate sped up release_2n, from which the sense delay starts, and the smaller guard_n driver took gate load off the guard's RC node | the sense delay's long channel from 5.6 to 6 um, and the guard_n driver kept at its size while the guard driver went from 30 to 13 um: `edge_sae_evaluate` 0.055 ns and `edge_guard_gap` 0.012 ns at ff (timing bench) |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
 
 ## Crossings
@@ -338,9 +339,8 @@ history.
 | function at tt, sf, fs and ff | met: 0 wrong checks at every corner (16, 5, 3 and 87 in the CI run of 104a99e) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold; 6: the array bench's step cut from 1 ns to 0.1 ns, which removed every miss left (see the array row of the design failures) |
 | retention at ff | met: 0 errors in every sample at ff and fs (1 to 17 in 5 of 20 ff samples in the CI run of 104a99e) | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back; 4: the pacer that keeps the deck's steps short through every clocked cycle |
 | ml_fall, sense_settle, ml_match_margin | met: every one of the 200 runs has a value (0.23 to 0.86 ns, 3.15 to 3.34 ns, 420 mV or more) | 1: the prepare gate fixed the tt samples without value; 2: `rshunt` in the match-line bench, so that the operating point converges for every sample |
-| search_energy | 39.70 pJ against 25 pJ | none yet. Breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages; their ratioed keepers and slow delay edges have not yet been measured one by one. A second scratch run (the energy bench at tt on commit b2284f1, saving the channel current of each of the timing block's 119 pMOS with their source at VDD) gives 22.9 pJ through those channels in the same search cycle; its difference from the block's 19.9 pJ of net supply charge is not reconciled. By device: the EVALG driver 2.11 pJ and its first stage 0.45 pJ, the BLPRE driver 2.06 pJ, the BLPRE gate's pMOS on the read line 1.57 pJ, DRV 1.04 pJ, HOLD 1.04 and 0.81 pJ, the CLKI buffer 0.99 pJ, its late copy 0.97 pJ, the guard driver 0.82 pJ and the read line driver 0.74 pJ; every other device draws under 0.62 pJ. The bulk is thus the global enables' loads, as the hand estimate said; BLPRE alone carries 16 column-reference pull-ups of 12 um and 32 line pull-ups of 6 um, so the next attempt is smaller pull-ups and evaluate devices, against the line-precharge rows |
+| search_energy | 36.99 pJ against 25 pJ (energy bench at tt on commit fab2757, schematic periphery with the extracted row) | 1: the timing block's line precharge gate (search_precharge_n) and hold gate (hold_n) cut from 49 and 29 um pMOS to 20 and 15 um, with the guard, read-line, lines-ready, drive, DRV and HOLD drivers cut to their lighter loads, and SAE held 1.9 ns after evaluate by a 6 um channel in place of 5.6 um: 37.40 pJ, 33.48 pJ without X cells (energy bench at tt on commit bd16b99, schematic periphery with the extracted row). The block's own share of the search fell from 20.1 to 17.9 pJ in a scratch copy of the timing bench at tt with a 0 V source in the supply of each device; the EVALG, BLPRE, DRV, HOLD, CLKI, PRE, SAE and PRECHN loads take 8.5 pJ of what is left; 2: the evaluate delay capacitor cut from 3 x 3 to 2.7 x 2.7 um, which shortens the compare window by 0.15 ns at tt and the X-cell current with it: 36.99 pJ, 33.51 pJ without X cells (energy bench at tt on commit fab2757, schematic periphery with the extracted row); 3: the same capacitor at 2.5 x 2.5 um left 0.038 ns of `edge_compare_length` slack at ff in a scratch timing run, so it was not adopted. After attempt 2 every edge row of the timing bench is met at its corners, and `edge_line_precharge_slow` reads 0.618 ns at sf and 0.580 ns at fs against 0.617 and 0.584 ns before attempt 1 (timing bench at each corner on commit fab2757). Before the attempts, the breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages. The per-device scratch copy of attempt 1 measured those stages one by one, and none of them draws a crowbar current of note, since the charge through each pull-up matches its node's capacitance. A second scratch run (the energy bench at tt on commit b2284f1, saving the channel current of each of the timing block's 119 pMOS with their source at VDD) gives 22.9 pJ through those channels in the same search cycle; its difference from the block's 19.9 pJ of net supply charge is not reconciled. By device: the EVALG driver 2.11 pJ and its first stage 0.45 pJ, the BLPRE driver 2.06 pJ, the BLPRE gate's pMOS on the read line 1.57 pJ, DRV 1.04 pJ, HOLD 1.04 and 0.81 pJ, the CLKI buffer 0.99 pJ, its late copy 0.97 pJ, the guard driver 0.82 pJ and the read line driver 0.74 pJ; every other device draws under 0.62 pJ. The next steps are a column reference precharge that stays off in a search (its 16 pull-ups of 12 um and their coupling capacitors switch with BLPRE in every search) and an earlier release, which need the read and array benches and the match-line bench |
 | edge_line_precharge_slow at sf and fs | 0.617 and 0.584 ns against 0.7 ns | 1: the RC stage lengthened to L 20 um; 2: L 21 um; 3: L 28 um (timing bench, scratch run): 0.767 and 0.726 ns at sf and fs, but the line then has 0.109 ns less than `edge_rdlat_rl` asks at tt (slack -0.109 ns), because RDLAT does not move with the precharge end; not adopted. Meeting it needs RDLAT later at tt, which the write-back's length at ss (0.224 ns slack) leaves little room for |
 | CI time | 71.5 minutes on 8 cores and 377.5 CPU minutes against 30 and 150 | 1: the lean periphery (7,436 to 3,982 MOS); 2: the match-line operating point, which removed six 30-minute hangs (478 to 377.5 CPU minutes, with the array and retention benches' shorter steps added) |
 
-Fewer than three attempts aimed at the row itself are recorded for search_energy and the CI
-time. edge_line_precharge_slow has three; none of the three open rows is claimed out of reach.
+Fewer than three attempts aimed at the row itself are recorded for the CI time. edge_line_precharge_slow has three; none of the three open rows is claimed out of reach.

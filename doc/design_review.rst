@@ -222,7 +222,7 @@ whole-macro runs, a ``signoff sim`` run of one bench, the CI run of commit 749e4
      - The crossings had not been run.
      - open
      - ``make crossings`` runs each block's shortest bench at the crossings.
-     - Run on commit 8b9ef72, figures in ``doc/notes.md``; six misses, none mended yet, listed under ``crossings`` in ``signoff/pending``.
+     - Run on commit f12f927, figures in ``doc/notes.md``; seven misses, none mended yet, listed under ``crossings`` in ``signoff/pending``.
 
 Review of the revised plan
 --------------------------

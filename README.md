@@ -110,7 +110,7 @@ are 30 minutes and 150 CPU minutes, and at this rate CI would need about two hou
 
 The memory of the smaller benches is from scratch runs of the same decks. The shortfall is
 listed in `signoff/pending`. The crossings (`make crossings`, outside CI) were run on commit
-8b9ef72, and `doc/notes.md` gives their figures.
+f12f927, and `doc/notes.md` gives their figures.
 
 ## Running it
 

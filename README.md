@@ -63,7 +63,7 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 Nothing here is signed off: the last CI run ended SIGNOFF OPEN for `shel`, with every open
 row listed in `signoff/pending`, and SIGNOFF PASS for the drawn row `shel_row`. The figures
-come from that run, `.ci/run` on a clean clone of commit a7fa139 with an empty HOME (8 cores,
+come from that run, `.ci/run` on a clean clone of commit f12f927 with an empty HOME (8 cores,
 24 GB, six runs in parallel); later commits change only documents and the pending list's
 reasons. The periphery is the schematic with estimated wire loads, and every full word row in
 the benches is the drawn row, extracted (capacitance only).
@@ -72,17 +72,17 @@ the benches is the drawn row, extracted (capacitance only).
 |---|---|---|
 | function_typical | 0 wrong checks | 0 of 928 at tt |
 | function | 0 wrong checks at every corner | 0 of 928 at tt, ss, ff, sf and fs |
-| ml_fall | at most 2.0 ns | 0.23 to 0.85 ns in all 100 runs (20 samples at each corner) |
+| ml_fall | at most 2.0 ns | 0.23 to 0.86 ns in all 100 runs (20 samples at each corner) |
 | sense_settle | at most 3.5 ns | 3.16 to 3.34 ns in the same runs |
-| ml_match_margin | at least 250 mV, 85 C | 416 mV or more at every corner (mean less 3 sigma of 20 samples) |
-| read_time | at most 3.0 ns | 2.82 ns at ss, 0.35 to 1.14 ns elsewhere |
-| read_x_neighbours (own) | at least 0 mV | 16.5 mV or more at every corner; 33.5 mV or more in 20 samples at fs |
+| ml_match_margin | at least 250 mV, 85 C | 423 mV or more at every corner (mean less 3 sigma of 20 samples) |
+| read_time | at most 3.0 ns | 2.82 ns at ss, 0.35 to 1.15 ns elsewhere |
+| read_x_neighbours (own) | at least 0 mV | 16.4 mV or more at every corner; 33.5 mV or more in 20 samples at fs |
 | retention | 0 errors after 2 us | 0 in every sample at ff and fs (20 each) |
 | retention_sf (own) | 0 errors | 0 |
-| search_energy | at most 25 pJ | 37.08 pJ (33.46 pJ for the same search without X cells) |
+| search_energy | at most 25 pJ | 37.44 pJ (33.54 pJ for the same search without X cells) |
 | colsense_offset, colsense_offset_rise (own) | 25 and 35 mV | 19.3 and 23.7 mV (3 sigma of 20 samples, tt) |
-| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.618 and 0.580 ns at sf and fs against 0.7) |
-| faults | each planted fault caught | the read-clamp fault fails `read_x_neighbours` at every corner (-514 to -41 mV) |
+| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.618 and 0.579 ns at sf and fs against 0.7) |
+| faults | each planted fault caught | the read-clamp fault fails `read_x_neighbours` at every corner (-513 to -41 mV) |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
 `signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the
@@ -93,20 +93,23 @@ row's own match-line fall at tt, ss and ff on the extracted row. It is 96.58 x 6
 
 ### Run time
 
-The CI run of commit a7fa139 took 48.5 minutes on 8 cores and 242.7 CPU minutes (user plus
-system), with a peak of 3.45 GB in one ngspice run (`/usr/bin/time -v .ci/run`). The aims
-are 30 minutes and 150 CPU minutes, and at this rate CI would need about two hours on a
-2-core machine. Each bench's runs in that run, with six in parallel:
+The CI run of commit f12f927 took 55.5 minutes on 8 cores and 287.1 CPU minutes (user plus
+system), with a peak of 3.46 GB in one ngspice run (`/usr/bin/time -v .ci/run`). The aims
+are 30 minutes and 150 CPU minutes, and at this rate CI would need about two and a half
+hours on a 2-core machine. The same command on commit a7fa139, whose benches are the same
+and whose timing block differs by one capacitor, took 48.5 minutes and 242.7 CPU minutes,
+so run times vary by about a fifth from run to run on this machine. Each bench's runs in the
+run of f12f927, with six in parallel:
 
 | bench | runs | time a run | memory a run | sum of run times |
 |---|---|---|---|---|
-| array (whole macro) | 5 | 15 to 17 min | 3.45 GB | 83 min |
-| retention | 41 | 71 to 116 s | about 1.5 GB | 66 min |
-| mlsense | 200 | 13 to 29 s | about 1.0 GB | 65 min |
-| energy (whole macro) | 1 | 12.5 min | 3.45 GB | 12.5 min |
-| read | 25 | 15 to 25 s | about 0.9 GB | 8 min |
-| timing | 5 | 52 to 65 s | about 1.5 GB | 5 min |
-| colsense | 20 | 4 to 5 s | about 0.3 GB | 1.4 min |
+| array (whole macro) | 5 | 17 to 20 min | 3.46 GB | 91 min |
+| retention | 41 | 86 to 133 s | about 1.5 GB | 76 min |
+| mlsense | 200 | 15 to 36 s | about 1.0 GB | 83 min |
+| energy (whole macro) | 1 | 13.7 min | 3.46 GB | 13.7 min |
+| read | 25 | 19 to 39 s | about 0.9 GB | 10 min |
+| timing | 5 | 67 to 84 s | about 1.5 GB | 6.5 min |
+| colsense | 20 | 4 to 6 s | about 0.3 GB | 1.7 min |
 
 The memory of the smaller benches is from scratch runs of the same decks. The shortfall is
 listed in `signoff/pending`. The crossings (`make crossings`, outside CI) were run on commit

@@ -98,7 +98,7 @@ system), with a peak of 3.46 GB in one ngspice run (`/usr/bin/time -v .ci/run`).
 are 30 minutes and 150 CPU minutes, and at this rate CI would need about two and a half
 hours on a 2-core machine. The same command on commit a7fa139, whose benches are the same
 and whose timing block differs by one capacitor, took 48.5 minutes and 242.7 CPU minutes,
-with every bench about a fifth faster. Each bench's runs in the run of f12f927, with six in
+with every bench 9 to 25 % faster. Each bench's runs in the run of f12f927, with six in
 parallel:
 
 | bench | runs | time a run | memory a run | sum of run times |

@@ -21,8 +21,8 @@ xtiming CLK SRCH WR RD clki BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRE EVALG PRECHN
 xglobal PRE EVALG WLEN RLEN BLPRE DIS DRV HOLD WBEN WBENN RDLAT PRECHN sae_timing clki VSS shel_global_wires
 
 * the sense clock of both latches rises 3.0 ns after the evaluate edge; .control finds the
-* edge, sets tsense and resumes; in the first write cycle, which leaves PRECHN low and EVAL
-* off, seven pulses of 0.7 ns serve the trip search
+* edge, sets tsense and resumes; in the first write cycle, where EVAL stays off and the match
+* lines are forced, seven pulses of 0.7 ns serve the trip search
 vtsense tsense 0 2.4
 vtoff toff 0 3.1
 bsae s_sae 0 v = {vdd} * min(1, max(0, (time - v(tsense) * 1e-9) / 100p)) * min(1, max(0, (v(toff) * 1e-9 - time) / 100p))

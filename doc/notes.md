@@ -284,7 +284,7 @@ schematic, or from the read bench where the row says so.
 | array | three reads at tt returned X, with the held line 110 mV above the column reference at RDLAT (probe run, column 13 of word 13), and at ff one write stored X in every trit of word 1 with the held line 220 mV above the reference at the capture, and four reads returned X in every trit (87 wrong checks) | the bench's 1 ns maximum step: in the tt probe, the three failing reads are exactly the three read cycles whose step across the RDLAT edge was 0.26 to 0.275 ns, after steps of 0.40 to 0.42 ns in the quiet part of the cycle, against 0.02 to 0.14 ns in every read that came out right; within one such step the latch's positive feedback has two solutions and Newton's method settles on either | the array bench steps at most 0.1 ns: 0 wrong checks of 928 at tt, ff, sf and fs (`signoff sim` array runs, 1,120 to 1,250 s each against 970 to 1,150 s with 1 ns steps), and at tt and ff also with 0.05 ns steps; the energy bench takes the same 0.1 ns |
 | retention bench | 1 to 17 errors in 5 of 20 mismatch samples at ff (CI run of 104a99e), from writes that stored X | the same cause: the bench steps up to 10 ns so that the 2 and 5 us holds cost little, and the clocked cycles got no tighter bound than ngspice's own error control | a generated pacer source of no function has a corner every 0.2 ns from each CLK rise to the next, and ngspice cuts its step at every corner, while the steps still grow to 10 ns through the holds: samples 1 to 3 at ff (2 and 3 had 1 and 17 errors) give 0 errors, 115 s a run against about 75 s; `.option trtol=1` also gave 0 errors at 168 s a run and was not adopted |
 | shel_timing | with the line precharge and hold gates cut for energy, SAE rose 0.033 ns short of 1.9 ns after evaluate at tt, and the guard came 0.014 ns early (a scratch copy of the timing bench at tt, with a 0 V source in the supply of each device) | the lighter hold gate sped up release_2n, from which the sense delay starts, and the smaller guard_n driver took gate load off the guard's RC node | the sense delay's long channel from 5.6 to 6 um, and the guard_n driver kept at its size while the guard driver went from 30 to 13 um: `edge_sae_evaluate` 0.055 ns and `edge_guard_gap` 0.012 ns at ff (timing bench) |
-| shel_timing | the compare window at ss -40 C 1.62 V with low R and C came 0.165 ns under its 2.4 ns bound (`make crossings` on commit 040eaf8) | the evaluate delay capacitor cut from 3 to 2.7 um for energy, which shortened the compare window by 0.15 ns at tt and more where the RC delays are fast | the capacitor back at 3 um (commit f12f927): 0.122 ns of slack there, at 0.4 pJ more search energy |
+| shel_timing | the compare window at ss -40 C 1.62 V with low R and C came 0.165 ns under its 2.4 ns bound (`make crossings` on commit 040eaf8) | the evaluate delay capacitor cut from 3 to 2.7 um for energy, which shortened the compare window by 0.15 ns at tt and more where the RC delays are fast | the capacitor back at 3 um (commit f12f927): 0.122 ns of slack there in `make crossings` on that commit, schematic, at 0.4 pJ more search energy |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
 
 ## Crossings

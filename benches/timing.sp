@@ -23,7 +23,7 @@ cest_rdlat RDLAT 0 164f
 cest_te    EVALG 0 216f
 cest_eval  EVALG 0 112f
 
-* clock and requests, 13 cycles of 10 ns in the order NWSFRWRSSWFSN
+* clock and requests, 17 cycles of 10 ns in the order NWSFRWRSSWFSNRSRN
 vclk clock_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 * three drivers on clk so that its delay tracks the lightly loaded pin drivers at every corner
 xclock0 clock_source VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_16
@@ -35,21 +35,26 @@ vsrch srch_in 0 pwl(
 + 22.3n {vdd} 22.4n 0 32.3n 0 32.4n {vdd} 41.6n {vdd} 41.7n 0 42.3n 0 42.4n {vdd} 51.6n {vdd}
 + 51.7n 0 52.3n 0 52.4n {vdd} 61.6n {vdd} 61.7n 0 62.3n 0 62.4n {vdd} 72.3n {vdd} 72.4n 0
 + 81.6n 0 81.7n {vdd} 82.3n {vdd} 82.4n 0 92.3n 0 92.4n {vdd} 101.6n {vdd} 101.7n 0 102.3n 0
-+ 102.4n {vdd} 112.3n {vdd} 112.4n 0 122.3n 0 122.4n {vdd})
++ 102.4n {vdd} 112.3n {vdd} 112.4n 0 122.3n 0 122.4n {vdd} 131.6n {vdd} 131.7n 0 132.3n 0
++ 132.4n {vdd} 142.3n {vdd} 142.4n 0 152.3n 0 152.4n {vdd} 161.6n {vdd} 161.7n 0 162.3n 0
++ 162.4n {vdd})
 xwr wr_in VSS VSS VDD VDD WR sky130_fd_sc_hd__clkbuf_16
 vwr wr_in 0 pwl(
 + 0n {vdd} 1.6n {vdd} 1.7n 0 2.3n 0 2.4n {vdd} 12.3n {vdd} 12.4n 0 22.3n 0 22.4n {vdd}
 + 32.3n {vdd} 32.4n 0 42.3n 0 42.4n {vdd} 52.3n {vdd} 52.4n 0 62.3n 0 62.4n {vdd} 71.6n {vdd}
 + 71.7n 0 72.3n 0 72.4n {vdd} 81.6n {vdd} 81.7n 0 82.3n 0 82.4n {vdd} 92.3n {vdd} 92.4n 0
 + 101.6n 0 101.7n {vdd} 102.3n {vdd} 102.4n 0 112.3n 0 112.4n {vdd} 121.6n {vdd} 121.7n 0
-+ 122.3n 0 122.4n {vdd})
++ 122.3n 0 122.4n {vdd} 131.6n {vdd} 131.7n 0 132.3n 0 132.4n {vdd} 141.6n {vdd} 141.7n 0
++ 142.3n 0 142.4n {vdd} 151.6n {vdd} 151.7n 0 152.3n 0 152.4n {vdd} 161.6n {vdd} 161.7n 0
++ 162.3n 0 162.4n {vdd})
 xrd rd_in VSS VSS VDD VDD RD sky130_fd_sc_hd__clkbuf_16
 vrd rd_in 0 pwl(
 + 0n {vdd} 1.6n {vdd} 1.7n 0 2.3n 0 2.4n {vdd} 11.6n {vdd} 11.7n 0 12.3n 0 12.4n {vdd}
 + 21.6n {vdd} 21.7n 0 22.3n 0 22.4n {vdd} 32.3n {vdd} 32.4n 0 41.6n 0 41.7n {vdd} 42.3n {vdd}
 + 42.4n 0 52.3n 0 52.4n {vdd} 62.3n {vdd} 62.4n 0 72.3n 0 72.4n {vdd} 81.6n {vdd} 81.7n 0
 + 82.3n 0 82.4n {vdd} 91.6n {vdd} 91.7n 0 92.3n 0 92.4n {vdd} 102.3n {vdd} 102.4n 0 112.3n 0
-+ 112.4n {vdd} 121.6n {vdd} 121.7n 0 122.3n 0 122.4n {vdd})
++ 112.4n {vdd} 121.6n {vdd} 121.7n 0 122.3n 0 122.4n {vdd} 132.3n {vdd} 132.4n 0 142.3n 0
++ 142.4n {vdd} 152.3n {vdd} 152.4n 0 162.3n 0 162.4n {vdd})
 
 * select pins pick word 0 in every read, write and refresh and word 1 otherwise, and the data pins toggle
 xsel0 sel0_in VSS VSS VDD VDD sel0 sky130_fd_sc_hd__clkbuf_16
@@ -58,20 +63,23 @@ vsel0 sel0_in 0 pwl(
 + 32.3n {vdd} 32.4n 0 41.6n 0 41.7n {vdd} 42.3n {vdd} 42.4n 0 51.6n 0 51.7n {vdd} 52.3n {vdd}
 + 52.4n 0 61.6n 0 61.7n {vdd} 62.3n {vdd} 62.4n 0 72.3n 0 72.4n {vdd} 81.6n {vdd} 81.7n 0
 + 82.3n 0 82.4n {vdd} 92.3n {vdd} 92.4n 0 101.6n 0 101.7n {vdd} 102.3n {vdd} 102.4n 0 112.3n 0
-+ 112.4n {vdd} 121.6n {vdd} 121.7n 0 122.3n 0 122.4n {vdd})
++ 112.4n {vdd} 121.6n {vdd} 121.7n 0 122.3n 0 122.4n {vdd} 132.3n {vdd} 132.4n 0 142.3n 0
++ 142.4n {vdd} 152.3n {vdd} 152.4n 0 162.3n 0 162.4n {vdd})
 xsel1 sel1_in VSS VSS VDD VDD sel1 sky130_fd_sc_hd__clkbuf_16
 vsel1 sel1_in 0 pwl(
 + 0n 0 1.6n 0 1.7n {vdd} 2.3n {vdd} 2.4n 0 12.3n 0 12.4n {vdd} 22.3n {vdd} 22.4n 0 32.3n 0
 + 32.4n {vdd} 41.6n {vdd} 41.7n 0 42.3n 0 42.4n {vdd} 51.6n {vdd} 51.7n 0 52.3n 0 52.4n {vdd}
 + 61.6n {vdd} 61.7n 0 62.3n 0 62.4n {vdd} 72.3n {vdd} 72.4n 0 81.6n 0 81.7n {vdd} 82.3n {vdd}
 + 82.4n 0 92.3n 0 92.4n {vdd} 101.6n {vdd} 101.7n 0 102.3n 0 102.4n {vdd} 112.3n {vdd} 112.4n 0
-+ 121.6n 0 121.7n {vdd} 122.3n {vdd} 122.4n 0)
++ 121.6n 0 121.7n {vdd} 122.3n {vdd} 122.4n 0 132.3n 0 132.4n {vdd} 142.3n {vdd} 142.4n 0
++ 152.3n 0 152.4n {vdd} 162.3n {vdd} 162.4n 0)
 xdata data_in VSS VSS VDD VDD data sky130_fd_sc_hd__clkbuf_16
 vdata data_in 0 pwl(
 + 0n {vdd} 1.6n {vdd} 1.7n 0 2.3n 0 2.4n {vdd} 12.3n {vdd} 12.4n 0 22.3n 0 22.4n {vdd}
 + 32.3n {vdd} 32.4n 0 42.3n 0 42.4n {vdd} 52.3n {vdd} 52.4n 0 62.3n 0 62.4n {vdd} 72.3n {vdd}
 + 72.4n 0 82.3n 0 82.4n {vdd} 92.3n {vdd} 92.4n 0 102.3n 0 102.4n {vdd} 112.3n {vdd} 112.4n 0
-+ 122.3n 0 122.4n {vdd})
++ 122.3n 0 122.4n {vdd} 132.3n {vdd} 132.4n 0 142.3n 0 142.4n {vdd} 152.3n {vdd} 152.4n 0
++ 162.3n 0 162.4n {vdd})
 * the data pins of the other registers, one driver for every eight
 xdata_pins1 data_in VSS VSS VDD VDD data1 sky130_fd_sc_hd__clkbuf_16
 xdata_pins2 data_in VSS VSS VDD VDD data2 sky130_fd_sc_hd__clkbuf_16
@@ -323,7 +331,7 @@ xrowwire15 ml15 wl15 rl15 pren15 EVALG VSS shel_row_wires
 xmlsense15 ml15 PRECHN SAE vref match15 VDD VSS shel_mlsense
 xvref vref VDD VSS shel_vref
 
-.tran 0.1n 124.7n
+.tran 0.1n 164.7n
 
 .control
 set num_threads=1

@@ -38,7 +38,11 @@ set timing::extras {
     wlen_fall max  wben_fall max  line_precharge min  read_precharge min  discharge min
     evaluate max  release_evaluate min  sae max  sae_fall max  ml_fall_allowed min
     rdlat max  read_allowed min  writeback max  writeback_rdlat max  rdlat_low max
+    dis_width min
 }
+
+# levels printed in percent of vdd, and the sense of their worst
+set timing::levels {dis_peak min}
 
 # SAE to MATCH settled, and the margins of the read latch over the read time
 set timing::sense_settle 0.45
@@ -203,6 +207,16 @@ proc timing::measure {wave vdd corner} {
             set dis_start [timing::edge $wave dis rise $t0 $t1 [expr {0.1 * $vdd}]]
             set dis_fall [timing::edge $wave dis fall $guard $t1 $half]
             timing::add figures discharge [expr {$dis_fall - $guard}]
+
+            # a runt that never reaches the rail has no width there
+            set rail [expr {0.9 * $vdd}]
+            set dis_high [wave::cross $wave v(dis) $rail rise $guard]
+            set dis_width 0
+            if {$dis_high ne "" && $dis_high < $dis_fall} {
+                set dis_width [expr {[timing::edge $wave dis fall $dis_high $dis_fall $rail] - $dis_high}]
+            }
+            timing::add figures dis_width $dis_width
+            dict lappend figures dis_peak [expr {100.0 * [wave::peak $wave v(dis) $guard $dis_fall] / $vdd}]
             if {$previous in {W F} && $sampled_before} {
                 set wl_off [timing::edge $wave wl0 fall $early $late 0.3]
                 timing::add figures dis_wl [expr {$dis_start - $wl_off}]
@@ -357,6 +371,12 @@ proc timing::report {figures corner} {
         if {$limit eq "-"} continue
         set slack [expr {$kind eq "max" ? $limit - $value : $value - $limit}]
         lappend lines [list slack_${name}_ns $slack]
+    }
+    foreach {name kind} $timing::levels {
+        if {![dict exists $figures $name]} {
+            error "no cycle gave $name"
+        }
+        lappend lines [list ${name}_pct [wave::worst [dict get $figures $name] $kind]]
     }
     lappend lines [list errors [dict get $figures errors]]
     return $lines

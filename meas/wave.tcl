@@ -162,6 +162,20 @@ proc wave::worst {values sense} {
     error "sense must be max or min, not '$sense'"
 }
 
+# highest value from t0 to t1, both inside the record
+proc wave::peak {wave name t0 t1} {
+    if {$t1 <= $t0} {
+        error "peak from $t0 s to $t1 s is empty"
+    }
+    set peak [at $wave $name $t0]
+    foreach t [dict get $wave time] v [signal $wave $name] {
+        if {$t <= $t0} continue
+        if {$t >= $t1} break
+        if {$v > $peak} { set peak $v }
+    }
+    return [expr {max($peak, [at $wave $name $t1])}]
+}
+
 # digital level of an output: 1 above 90 % of vdd, 0 below 10 %, else undecided
 proc wave::logic {value vdd} {
     if {$value >= 0.9 * $vdd} { return 1 }

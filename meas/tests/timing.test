@@ -171,6 +171,25 @@ test timing-10 "a sense enable short of the rail fails" -body {
     measured $edges tt_27C_1v80
 } -returnCodes error -match glob -result "*sae does not rise*"
 
+test timing-16 "the narrowest discharge at the rail and its lowest peak, in either order" -body {
+    set result {}
+    foreach dis {{0 20.4 1 20.6 0 40.42 1 40.6 0 50.45 1 50.65 0}
+                 {0 20.4 1 20.6 0 40.42 1 40.62 0 50.45 0.96 50.6 0}} {
+        set edges [cycle_edges]
+        dict set edges dis $dis
+        set lines [measured $edges tt_27C_1v80]
+        lappend result [figure $lines t_dis_width_ns] [figure $lines dis_peak_pct]
+    }
+    set result
+} -result {0.164 100.000 0.132 96.000}
+
+test timing-17 "a discharge that stops short of the rail has no width there" -body {
+    set edges [cycle_edges]
+    dict set edges dis {0 20.4 1 20.6 0 40.42 0.8 40.6 0 50.45 1 50.65 0}
+    set lines [measured $edges tt_27C_1v80]
+    list [figure $lines t_dis_width_ns] [figure $lines dis_peak_pct] [figure $lines t_discharge_ns]
+} -result {0.000 80.000 0.175}
+
 test timing-11 "a missing output fails" -body {
     set edges [cycle_edges]
     dict unset edges wben

@@ -112,4 +112,15 @@ test wave-21 "a window past the record fails" -body {
     wave::mean [wave::load $ramp] v(a) 1e-9 9e-9
 } -returnCodes error -match glob -result "*outside the record"
 
+test wave-22 "peak of known ramps, at a sample and between samples" -body {
+    set w [wave::load $ramp]
+    list [format %.3f [wave::peak $w v(a) 0 6e-9]] [format %.3f [wave::peak $w v(a) 0.5e-9 1.5e-9]] \
+        [format %.3f [wave::peak $w v(b) 3.5e-9 6e-9]]
+} -result {1.800 0.900 1.350}
+
+test wave-23 "an empty peak window or one past the record fails" -body {
+    set w [wave::load $ramp]
+    list [catch {wave::peak $w v(a) 2e-9 1e-9}] [catch {wave::peak $w v(a) 1e-9 9e-9}]
+} -result {1 1}
+
 cleanupTests

@@ -39,11 +39,21 @@ Bit-line levels by cycle, for a column with code (D1, D0):
 
 | cycle | BL | BLB |
 |---|---|---|
-| idle | VDD - Vtn | VDD - Vtn |
-| search, compare | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
-| read | discharged, precharged, then falls if the selected word's Sb1 is high | the same for Sb0 |
-| write, drive phase | discharged, precharged, then low if D1, else held at VDD - Vtn | the same for D0 |
-| write and refresh, write-back | VDD if Q1, else 0 V | VDD if Q0, else 0 V |
+| search, precharge | pulled up through nMOS to VDD - Vtn, and left higher where it was higher | the same |
+| search, compare | low if D1, else held on its nMOS pull-up | low if D0, else held on its nMOS pull-up |
+| search, after release | floating from where the compare left it | the same |
+| read, write and refresh, start | discharged to 0 V, then precharged to VDD - Vtn | the same |
+| read | falls if the selected word's Sb1 is high, and floats once RL is low | the same for Sb0 |
+| write, drive phase | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
+| write and refresh, write-back | VDD if Q1, else 0 V, until the next CLK rise, then floating | VDD if Q0, else 0 V, the same |
+| no request | floating from where the previous cycle left it | the same |
+
+No driver pulls a line down between a write-back and the next read, write or refresh, so a
+line left at VDD stays near VDD through cycles with no request and through searches that hold
+it on its pull-up, while the X cells of the column draw a floating pair of lines towards each
+other. The discharge at the start of every read, write and refresh takes each line and column
+reference to 0 V from whatever level it has. Its width and level do not depend on the request
+before it, because the registered request that gates it settles before the guard.
 
 The column sense reads a line as fallen (Q = 1) when it is below its column reference, which
 is discharged and precharged with the lines by equal devices into an equal capacitance per
@@ -67,17 +77,17 @@ bound of an earliest one.
 | every | PRECHN low, match lines precharged, after a search that held them evaluated | at CLK rise | | |
 | read, write, refresh | RDLAT low, column latches reset | at least 0.1 after WLEN and WBEN low | | |
 | every | line drive starts (BLPRE, or DIS), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
-| read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | | | |
+| read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | above 0.9 VDD for at least 0.1, with a peak of at least 0.95 VDD | same | same |
 | search | compare: BLPRE low, every PREN high, then DRV and HOLD high | 0.9 | 2.0 | precharge at least 0.5 ns long |
 | search | evaluate edge: PRECHN high (held to the next CLK rise), then EVALG high | 2.0 | compare at least 2.4 ns | compare at least 0.7 ns |
-| search | release: EVALG low, then DRV and HOLD low and BLPRE high | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
+| search | release: EVALG low, then DRV and HOLD low, and the lines float | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |
 | search | SAE low at the evaluate edge, SAE high | evaluate + 1.9 | MATCH settled by 9.5 | at least ML fall + 0.3 after evaluate |
 | read, write, refresh | PRE high after DIS, once the lines are precharged | | | |
 | read, write, refresh | BLPRE high after DIS (50 % to 50 %) | at least 0.45 | at least 0.7 at 1.62 V | at least 0.45 |
 | read, refresh | RL high (the selected word's PREN high first), BLPRE low | 1.0 | 2.2 | |
 | write | BLPRE low, then DRV high, with RL low in every word | 1.0 | 2.2 | |
 | read, write, refresh | RDLAT high, column latches decide | at least RL + 1.9 | at least RL + 3.8 | at least RL + read + 0.3 |
-| read | RL low, then BLPRE high | after RDLAT | | |
+| read | RL low, and the lines float | after RDLAT | | |
 | write, refresh | DRV low, PRE low, RL high in the selected word | after RDLAT | | |
 | write, refresh | WLEN and WBEN high, write-back until the next CLK rise | RDLAT + 0.3 | at least 3.5 ns long | |
 

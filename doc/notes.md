@@ -16,8 +16,8 @@ that `make netlist` writes:
 | shel_bldrv | 16 | 20 | 320 |
 | shel_colsense, with its column reference | 16 | 30 | 480 |
 | shel_dff (SEL, D) | 48 | 11 | 528 |
-| shel_timing, with its request registers | 1 | 270 | 270 |
-| total | | | 3,982 |
+| shel_timing, with its request registers | 1 | 276 | 276 |
+| total | | | 3,988 |
 
 The evaluate line of every row is driven straight from the timing block's EVALG output
 (about 620 fF), so the word-line driver carries no evaluate buffer. The register's output
@@ -47,8 +47,12 @@ exactly as an unread line does, with no cell loading it, the column sense latche
 as a read would, and the write-back drives the latched code back. One write-back path then
 serves writes and refreshes, and Q shows the word just written. Each read, write and refresh
 cycle begins by discharging every line (DIS) from the guard, once every word line is below
-0.3 V, then precharges them, so that a line written to VDD in the previous cycle does not
-start a read above the precharge level.
+0.3 V, then precharges them, so that a line that a write-back left at VDD does not start a
+read above the precharge level, whatever searches and cycles with no request came since.
+DIS is the AND of the guard, the guard window (read_line_n) and the registered line request
+(line_op), and three inverters drive it to the rail. line_op settles before the guard at
+every corner, because the register output read_n drives only its own inverter and the
+line_op gate, and the write drive gate takes the request through a separate inverter.
 
 ### Cell sizes
 Tw is 2/0.15 um and Tc 1.8/1.0 um. A longer Tc reads better at ss for the same X-cell
@@ -286,6 +290,7 @@ schematic, or from the read bench where the row says so.
 | shel_timing | with the line precharge and hold gates cut for energy, SAE rose 0.033 ns short of 1.9 ns after evaluate at tt, and the guard came 0.014 ns early (a scratch copy of the timing bench at tt, with a 0 V source in the supply of each device) | the lighter hold gate sped up release_2n, from which the sense delay starts, and the smaller guard_n driver took gate load off the guard's RC node | the sense delay's long channel from 5.6 to 6 um, and the guard_n driver kept at its size while the guard driver went from 30 to 13 um: `edge_sae_evaluate` 0.055 ns and `edge_guard_gap` 0.012 ns at ff (timing bench) |
 | shel_timing | the compare window at ss -40 C 1.62 V with low R and C came 0.165 ns under its 2.4 ns bound (`make crossings` on commit 040eaf8) | the evaluate delay capacitor cut from 3 to 2.7 um for energy, which shortened the compare window by 0.15 ns at tt and more where the RC delays are fast | the capacitor back at 3 um (commit f12f927): 0.122 ns of slack there in `make crossings` on that commit, schematic, at 0.4 pJ more search energy |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
+| shel_timing | a read after a cycle with no request or after searches returned wrong trits at ss -40 C 1.62 V (array bench on commit e81c224, 18 wrong checks of 1024: word 3 read empty after an idle cycle, word 9 read 1100 1X0X 1X0X 1X0X after two searches), and DIS peaked at 67 % of VDD there (timing bench) | DIS was the AND of the guard, read_line_n and line_op, and after a search or an idle cycle line_op rose only when the newly registered read reached it, 0.03 ns after the guard at ss in the timing bench, because read_n also drove the 60 um write drive gate; DIS then started late but ended on time. A write-back leaves the lines of its high code bits at VDD, searches and idle cycles leave them there, and the short DIS did not take them below the column reference. After any request, DIS's one inverter stage never took it above 0.9 VDD in its 0.3 ns window at ss | the write drive gate takes read through its own inverter, so that line_op settles 0.12 ns before the guard at ss, and three inverters drive DIS, the first with a wide pull-up and a narrow pull-down so that DIS starts after the ff guard gap and ends before the line precharge. A first cut with a 2 um pull-up put DIS at 0.59 ns at tt, past the 0.5 ns guard bound, and a 6 um pull-down ended it late enough to cut `read_x_neighbours` at sf to 7.6 mV (read bench); the 20/14 um stage gives 16.2 mV there, DIS above 0.9 VDD for 0.133 to 0.186 ns at every corner (timing bench), and 0 wrong checks of 1024 at ss and ff (array bench) |
 
 ## Crossings
 

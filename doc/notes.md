@@ -296,38 +296,37 @@ schematic, or from the read bench where the row says so.
 
 `make crossings` runs each block's shortest bench (match-line, read, column-sense and timing)
 once at the crossings that the ranges allow beside the signed-off corners, with two mismatch
-samples where a row takes samples. Figures are from one such run on commit f12f927
-(schematic periphery, extracted row). The timing bench judges each edge by the bound of the
-corner's process letters, so at ss 1.98 V it applies the 1.62 V bounds of ss and at ff 1.62 V
-the ff bounds, and where the process has no bound it prints no slack.
+samples where a row takes samples. Figures are from one such run on the circuits of commit
+31d0bdb (schematic periphery, extracted row). The timing bench judges each edge by the bound
+of the corner's process letters, so at ss 1.98 V it applies the 1.62 V bounds of ss and at
+ff 1.62 V the ff bounds, and where the process has no bound it prints no slack.
 
 | row | ss -40 C 1.98 V | ff 85 C 1.62 V | ss -40 C 1.62 V, low R and C | ff 85 C 1.98 V, high R and C |
 |---|---|---|---|---|
-| ml_fall (ns) | 0.32 to 0.36 | 0.32 to 0.37 | 0.54 to 0.69 | 0.24 to 0.27 |
-| sense_settle (ns) | 3.20 to 3.24 | 3.23 to 3.25 | 3.29 to 3.32 | 3.18 |
-| ml_match_margin (mV, 85 C) | 519 to 629 | 440 to 507 | 430 to 482 | 513 to 599 |
-| read_time (ns) | 0.55 | 0.40 | 2.25 | 0.50 |
-| read_x_neighbours (mV) | 59 to 65 | **-16.5 to -3.2** | 45 to 48 | 62 to 66 |
-| colsense_offset, 3 sigma of 2 samples (mV) | **26.6** | **33.9** | **34.8** | 21.8 |
+| ml_fall (ns) | 0.32 to 0.37 | 0.32 to 0.37 | 0.67 to 0.80 | 0.24 to 0.26 |
+| sense_settle (ns) | 3.23 to 3.24 | 3.24 | 3.28 | 3.17 to 3.21 |
+| ml_match_margin (mV, 85 C) | 562 to 618 | 485 to 492 | 437 to 497 | 559 to 596 |
+| read_time (ns) | 0.56 | 0.44 | 2.29 | 0.50 |
+| read_x_neighbours (mV) | 73.7 to 74.4 | 4.6 to 4.8 | 49.8 to 51.7 | 67.0 to 67.9 |
+| colsense_offset, 3 sigma of 2 samples (mV) | **26.6** | **34.0** | **34.8** | 21.8 |
+| edge_dis_width (ns) | 0.149 | 0.153 | 0.151 | 0.167 |
 | edge_compare_order (ns) | 0.016 | 0.056 | 0.079 | 0.027 |
-| edge_writeback_order (ns) | 0.027 | 0.004 | **-0.016** | 0.003 |
-| edge_compare_length slack (ns) | -0.70 against the 1.62 V bound | 0.519 | 0.122 | 0.372 |
-| edge_line_precharge (ns) | 0.571 | **0.498** (0.7 at 1.62 V) | 0.563 (0.7 at 1.62 V) | 0.606 |
+| edge_writeback_order (ns) | 0.024 | 0.006 | **-0.017** | 0.004 |
+| edge_compare_length slack (ns) | -0.70 against the 1.62 V bound | 0.516 | 0.119 | 0.373 |
+| edge_line_precharge (ns) | 0.570 | **0.499** (0.7 at 1.62 V) | 0.562 (0.7 at 1.62 V) | 0.610 |
 | edge_sel_margin (ns) | 0.188 | 0.159 | 0.224 | 0.152 |
 | read and edge errors | 0 | 0 | 0 | 0 |
 
-Misses, in bold, all listed under `crossings` in `signoff/pending`: at ff 1.62 V the held
-line of a read sits only 18 to 32 mV above the column reference at RDLAT, less than the
-latch's 35 mV offset bound, since the line reads in 0.4 ns but RDLAT comes 2.1 ns after RL
-and the X cells of the other words pull the held line down meanwhile (every trit was still
-read right in these runs); the column latch's offset estimate is over 25 mV at three
-crossings, from only two samples; in a write at ss with low R and C, WLEN rises for the
-write-back 16 ps before the selected word's RL is high; the line precharge at ff 1.62 V is
-as short as at fs, and `edge_line_precharge_slow` also names the 1.62 V corners there
-(0.498 ns against 0.7 ns). The compare window at ss 1.98 V is 1.70 ns, shorter than the
-2.4 ns bound that the timing bench takes from ss, while the match line falls there in 0.32 to
-0.36 ns. No crossing case has been mended yet, and none is a row of the project's own
-configuration.
+Misses, in bold, all listed under `crossings` in `signoff/pending`: the column latch's offset
+estimate is over 25 mV at three crossings, from only two samples; in a write at ss with low R
+and C, WLEN rises for the write-back 17 ps before the selected word's RL is high; the line
+precharge at ff 1.62 V is as short as at fs, and `edge_line_precharge_slow` also names the
+1.62 V corners there (0.499 ns against 0.7 ns). The compare window at ss 1.98 V is 1.70 ns,
+shorter than the 2.4 ns bound that the timing bench takes from ss, while the match line falls
+there in 0.32 to 0.37 ns. At ff 1.62 V the held line of a read keeps 4.6 to 4.8 mV over the
+column latch's 35 mV offset bound until RDLAT, where the timing block of commit f12f927 left
+-16.5 to -3.2 mV; the change came with the discharge driver, not from a mend aimed at this
+case. None of the misses is mended yet, and none is a row of the project's own configuration.
 
 Since the first energy attempt on the timing block (commit 5a3511f), PREN rises 16 ps
 ahead of DRV at ss 1.98 V, where it had risen 3 ps after DRV in the run on commit 8b9ef72. The second

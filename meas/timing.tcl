@@ -378,6 +378,10 @@ proc timing::report {figures corner} {
         }
         lappend lines [list ${name}_pct [wave::worst [dict get $figures $name] $kind]]
     }
+
+    # the discharge must not depend on the request before it
+    set peaks [dict get $figures dis_peak]
+    lappend lines [list dis_peak_spread_pct [expr {[wave::worst $peaks max] - [wave::worst $peaks min]}]]
     lappend lines [list errors [dict get $figures errors]]
     return $lines
 }

@@ -171,17 +171,19 @@ test timing-10 "a sense enable short of the rail fails" -body {
     measured $edges tt_27C_1v80
 } -returnCodes error -match glob -result "*sae does not rise*"
 
-test timing-16 "the narrowest discharge at the rail and its lowest peak, in either order" -body {
+test timing-16 "the narrowest discharge at the rail, its lowest peak and their spread, in either order" -body {
     set result {}
     foreach dis {{0 20.4 1 20.6 0 40.42 1 40.6 0 50.45 1 50.65 0}
-                 {0 20.4 1 20.6 0 40.42 1 40.62 0 50.45 0.96 50.6 0}} {
+                 {0 20.4 1 20.6 0 40.42 1 40.62 0 50.45 0.96 50.6 0}
+                 {0 20.4 0.93 20.6 0 40.42 1 40.62 0 50.45 1 50.6 0}} {
         set edges [cycle_edges]
         dict set edges dis $dis
         set lines [measured $edges tt_27C_1v80]
-        lappend result [figure $lines t_dis_width_ns] [figure $lines dis_peak_pct]
+        lappend result [figure $lines t_dis_width_ns] [figure $lines dis_peak_pct] \
+            [figure $lines dis_peak_spread_pct]
     }
     set result
-} -result {0.164 100.000 0.132 96.000}
+} -result {0.164 100.000 0.000 0.132 96.000 4.000 0.134 93.000 7.000}
 
 test timing-17 "a discharge that stops short of the rail has no width there" -body {
     set edges [cycle_edges]

@@ -42,7 +42,7 @@ Bit-line levels by cycle, for a column with code (D1, D0):
 | search, precharge | pulled up through nMOS to VDD - Vtn, and left higher where it was higher | the same |
 | search, compare | low if D1, else held on its nMOS pull-up | low if D0, else held on its nMOS pull-up |
 | search, after release | floating from where the compare left it | the same |
-| read, write and refresh, start | discharged to 0 V, then precharged to VDD - Vtn | the same |
+| read, write and refresh, start | discharged towards 0 V, then precharged to VDD - Vtn | the same |
 | read | falls if the selected word's Sb1 is high, and floats once RL is low | the same for Sb0 |
 | write, drive phase | low if D1, else held at VDD - Vtn | low if D0, else held at VDD - Vtn |
 | write and refresh, write-back | VDD if Q1, else 0 V, until the next CLK rise, then floating | VDD if Q0, else 0 V, the same |
@@ -52,8 +52,11 @@ No driver pulls a line down between a write-back and the next read, write or ref
 line left at VDD stays near VDD through cycles with no request and through searches that hold
 it on its pull-up, while the X cells of the column draw a floating pair of lines towards each
 other. The discharge at the start of every read, write and refresh takes each line and column
-reference to 0 V from whatever level it has. Its width and level do not depend on the request
-before it, because the registered request that gates it settles before the guard.
+reference down from whatever level it has, and its width and peak do not depend on the request
+before it, because the registered request that gates it settles before the guard. DIS does
+not reach the rail at 1.62 V, so a line left at VDD starts the precharge above the column
+reference there. The precharge does not settle, and a line that starts it higher ends it
+higher, which adds to the held line's margin over the reference (`doc/notes.md`).
 
 The column sense reads a line as fallen (Q = 1) when it is below its column reference, which
 is discharged and precharged with the lines by equal devices into an equal capacitance per
@@ -77,7 +80,7 @@ bound of an earliest one.
 | every | PRECHN low, match lines precharged, after a search that held them evaluated | at CLK rise | | |
 | read, write, refresh | RDLAT low, column latches reset | at least 0.1 after WLEN and WBEN low | | |
 | every | line drive starts (BLPRE, or DIS), the guard | 0.5 | 1.1 | at least WL low + 0.3 |
-| read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | above 0.9 VDD for at least 0.1, with a peak of at least 0.95 VDD | same | same |
+| read, write, refresh | DIS from the guard, with every local WL below 0.3 V; PRE low | peak within 2 % of VDD of every other read, write and refresh | same | same |
 | search | compare: BLPRE low, every PREN high, then DRV and HOLD high | 0.9 | 2.0 | precharge at least 0.5 ns long |
 | search | evaluate edge: PRECHN high (held to the next CLK rise), then EVALG high | 2.0 | compare at least 2.4 ns | compare at least 0.7 ns |
 | search | release: EVALG low, then DRV and HOLD low, and the lines float | compare start + at most 1.8 | after the single-mismatch match line is 250 mV below the trip | |

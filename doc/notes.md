@@ -16,8 +16,8 @@ that `make netlist` writes:
 | shel_bldrv | 16 | 20 | 320 |
 | shel_colsense, with its column reference | 16 | 30 | 480 |
 | shel_dff (SEL, D) | 48 | 11 | 528 |
-| shel_timing, with its request registers | 1 | 276 | 276 |
-| total | | | 3,988 |
+| shel_timing, with its request registers | 1 | 272 | 272 |
+| total | | | 3,984 |
 
 The evaluate line of every row is driven straight from the timing block's EVALG output
 (about 620 fF), so the word-line driver carries no evaluate buffer. The register's output
@@ -50,9 +50,11 @@ cycle begins by discharging every line (DIS) from the guard, once every word lin
 0.3 V, then precharges them, so that a line that a write-back left at VDD does not start a
 read above the precharge level, whatever searches and cycles with no request came since.
 DIS is the AND of the guard, the guard window (read_line_n) and the registered line request
-(line_op), and three inverters drive it to the rail. line_op settles before the guard at
-every corner, because the register output read_n drives only its own inverter and the
-line_op gate, and the write drive gate takes the request through a separate inverter.
+(line_op), with one inverter after the gate. line_op settles before the guard at every
+corner, because the register output read_n drives only its own inverter and the line_op
+gate, and the write drive gate takes the request through a separate inverter, so DIS has
+the same width and peak after every request. It does not reach the rail at 1.62 V (Missed
+limits and attempts).
 
 ### Cell sizes
 Tw is 2/0.15 um and Tc 1.8/1.0 um. A longer Tc reads better at ss for the same X-cell
@@ -290,43 +292,49 @@ schematic, or from the read bench where the row says so.
 | shel_timing | with the line precharge and hold gates cut for energy, SAE rose 0.033 ns short of 1.9 ns after evaluate at tt, and the guard came 0.014 ns early (a scratch copy of the timing bench at tt, with a 0 V source in the supply of each device) | the lighter hold gate sped up release_2n, from which the sense delay starts, and the smaller guard_n driver took gate load off the guard's RC node | the sense delay's long channel from 5.6 to 6 um, and the guard_n driver kept at its size while the guard driver went from 30 to 13 um: `edge_sae_evaluate` 0.055 ns and `edge_guard_gap` 0.012 ns at ff (timing bench) |
 | shel_timing | the compare window at ss -40 C 1.62 V with low R and C came 0.165 ns under its 2.4 ns bound (`make crossings` on commit 040eaf8) | the evaluate delay capacitor cut from 3 to 2.7 um for energy, which shortened the compare window by 0.15 ns at tt and more where the RC delays are fast | the capacitor back at 3 um (commit f12f927): 0.122 ns of slack there in `make crossings` on that commit, schematic, at 0.4 pJ more search energy |
 | read measurement | `read_x_neighbours` missed by 35 to 125 mV at every corner with every trit read right, and `read_time` gave 0.09 ns at tt | RL now rises during the line precharge, and both figures were taken from the RL edge, while the lines and the reference were still being precharged | both are taken from the end of the line precharge (BLPRE below 10 %), and the read time from the last fall of the line through the trip before RDLAT |
-| shel_timing | a read after a cycle with no request or after searches returned wrong trits at ss -40 C 1.62 V (array bench on commit e81c224, 18 wrong checks of 1024: word 3 read empty after an idle cycle, word 9 read 1100 1X0X 1X0X 1X0X after two searches), and DIS peaked at 67 % of VDD there (timing bench) | DIS was the AND of the guard, read_line_n and line_op, and after a search or an idle cycle line_op rose only when the newly registered read reached it, 0.03 ns after the guard at ss in the timing bench, because read_n also drove the 60 um write drive gate; DIS then started late but ended on time. A write-back leaves the lines of its high code bits at VDD, searches and idle cycles leave them there, and the short DIS did not take them below the column reference. After any request, DIS's one inverter stage never took it above 0.9 VDD in its 0.3 ns window at ss | the write drive gate takes read through its own inverter, so that line_op settles 0.12 ns before the guard at ss, and three inverters drive DIS, the first with a wide pull-up and a narrow pull-down so that DIS starts after the ff guard gap and ends before the line precharge. A first cut with a 2 um pull-up put DIS at 0.59 ns at tt, past the 0.5 ns guard bound, and a 6 um pull-down ended it late enough to cut `read_x_neighbours` at sf to 7.6 mV (read bench); the 20/14 um stage gives 16.2 mV there, DIS above 0.9 VDD for 0.133 to 0.186 ns at every corner (timing bench), and 0 wrong checks of 1024 at ss and ff (array bench) |
+| shel_timing | a read after a cycle with no request or after searches returned wrong trits at ss -40 C 1.62 V (array bench on commit e81c224, 18 wrong checks of 1024: word 3 read empty after an idle cycle, word 9 read 1100 1X0X 1X0X 1X0X after two searches), and DIS peaked at 67 % of VDD there against 78 % after a line request (timing bench) | DIS was the AND of the guard, read_line_n and line_op, and after a search or an idle cycle line_op rose only when the newly registered read reached it, 0.03 ns after the guard at ss in the timing bench, because read_n also drove the 60 um write drive gate; DIS then started late but ended on time. A write-back leaves the lines of its high code bits at VDD, searches and idle cycles leave them there, and the shorter DIS did not take them down far enough to fall below the column reference in the read | the write drive gate takes read through its own inverter, so that line_op settles 0.12 ns before the guard at ss: the DIS peaks of every read, write and refresh then lie within 1.4 % of VDD of each other at every corner (row `edge_dis_spread`, timing bench), and the array bench gives 0 wrong checks of 1024 at ss and sf (scratch clones of the circuits of commit 530e8bf). A three-inverter DIS driver that held DIS above 0.9 VDD for 0.13 to 0.19 ns was tried first (commit 31d0bdb) and taken out, because it cost the whole macro its reads at sf (Missed limits and attempts, `edge_dis_width`) |
 
 ## Crossings
 
 `make crossings` runs each block's shortest bench (match-line, read, column-sense and timing)
 once at the crossings that the ranges allow beside the signed-off corners, with two mismatch
 samples where a row takes samples. Figures are from one such run on the circuits of commit
-31d0bdb (schematic periphery, extracted row). The timing bench judges each edge by the bound
+530e8bf (schematic periphery, extracted row). The timing bench judges each edge by the bound
 of the corner's process letters, so at ss 1.98 V it applies the 1.62 V bounds of ss and at
 ff 1.62 V the ff bounds, and where the process has no bound it prints no slack.
 
 | row | ss -40 C 1.98 V | ff 85 C 1.62 V | ss -40 C 1.62 V, low R and C | ff 85 C 1.98 V, high R and C |
 |---|---|---|---|---|
-| ml_fall (ns) | 0.32 to 0.37 | 0.32 to 0.37 | 0.67 to 0.80 | 0.24 to 0.26 |
-| sense_settle (ns) | 3.23 to 3.24 | 3.24 | 3.28 | 3.17 to 3.21 |
-| ml_match_margin (mV, 85 C) | 562 to 618 | 485 to 492 | 437 to 497 | 559 to 596 |
-| read_time (ns) | 0.56 | 0.44 | 2.29 | 0.50 |
-| read_x_neighbours (mV) | 73.7 to 74.4 | 4.6 to 4.8 | 49.8 to 51.7 | 67.0 to 67.9 |
+| ml_fall (ns) | 0.34 | 0.34 | 0.57 to 0.93 | 0.25 |
+| sense_settle (ns) | 3.21 to 3.23 | 3.24 | 3.28 to 3.29 | 3.17 to 3.18 |
+| ml_match_margin (mV, 85 C) | 550 to 601 | 456 to 516 | 430 to 487 | 534 to 600 |
+| read_time (ns) | 0.55 | 0.37 | 2.24 | 0.49 |
+| read_x_neighbours (mV) | 58.3 to 63.8 | **-19.8 to -14.3** | 43.0 to 47.8 | 61.0 to 65.9 |
 | colsense_offset, 3 sigma of 2 samples (mV) | **26.6** | **34.0** | **34.8** | 21.8 |
-| edge_dis_width (ns) | 0.149 | 0.153 | 0.151 | 0.167 |
+| edge_dis_peak (% of VDD) | 86.8 | 87.1 | 68.5 | 94.5 |
+| edge_dis_spread (% of VDD) | 0.62 | 0.83 | **2.39** | 0.59 |
 | edge_compare_order (ns) | 0.016 | 0.056 | 0.079 | 0.027 |
-| edge_writeback_order (ns) | 0.024 | 0.006 | **-0.017** | 0.004 |
-| edge_compare_length slack (ns) | -0.70 against the 1.62 V bound | 0.516 | 0.119 | 0.373 |
-| edge_line_precharge (ns) | 0.570 | **0.499** (0.7 at 1.62 V) | 0.562 (0.7 at 1.62 V) | 0.610 |
-| edge_sel_margin (ns) | 0.188 | 0.159 | 0.224 | 0.152 |
+| edge_writeback_order (ns) | 0.024 | 0.002 | **-0.017** | 0.004 |
+| edge_compare_length slack (ns) | -0.70 against the 1.62 V bound | 0.516 | 0.120 | 0.372 |
+| edge_line_precharge (ns) | 0.571 | **0.498** (0.7 at 1.62 V) | 0.563 (0.7 at 1.62 V) | 0.607 |
+| edge_sel_margin (ns) | 0.188 | 0.159 | 0.225 | 0.152 |
 | read and edge errors | 0 | 0 | 0 | 0 |
 
-Misses, in bold, all listed under `crossings` in `signoff/pending`: the column latch's offset
-estimate is over 25 mV at three crossings, from only two samples; in a write at ss with low R
-and C, WLEN rises for the write-back 17 ps before the selected word's RL is high; the line
-precharge at ff 1.62 V is as short as at fs, and `edge_line_precharge_slow` also names the
-1.62 V corners there (0.499 ns against 0.7 ns). The compare window at ss 1.98 V is 1.70 ns,
-shorter than the 2.4 ns bound that the timing bench takes from ss, while the match line falls
-there in 0.32 to 0.37 ns. At ff 1.62 V the held line of a read keeps 4.6 to 4.8 mV over the
-column latch's 35 mV offset bound until RDLAT, where the timing block of commit f12f927 left
--16.5 to -3.2 mV; the change came with the discharge driver, not from a mend aimed at this
-case. None of the misses is mended yet, and none is a row of the project's own configuration.
+Misses, in bold, all listed under `crossings` in `signoff/pending`: at ff 1.62 V the held
+line of a read keeps less than the column latch's 35 mV offset bound over the reference
+before RDLAT (every trit was still read right in these runs); the latch's offset estimate is
+over 25 mV at three crossings, from only two samples; at ss with low R and C the DIS peaks of
+the reads, writes and refreshes spread over 2.39 % of VDD, the two cycles after no request
+being the lowest (68.5 and 68.7 %), and in a write WLEN rises for the write-back 17 ps before
+the selected word's RL is high; the line precharge at ff 1.62 V is as short as at fs, and
+`edge_line_precharge_slow` also names the 1.62 V corners there (0.498 ns against 0.7 ns).
+DIS peaks at 68.5 % of VDD at ss with low R and C, about where the reads after a cycle with
+no request failed at ss before the request was decoded early (67 %), and the array bench is
+not run at the crossings. The compare window at ss 1.98 V is 1.70 ns, shorter than the 2.4 ns
+bound that the timing bench takes from ss, while the match line falls there in 0.34 ns. None
+of the misses is mended yet, and none is a row of the project's own configuration. The DIS
+rows at the rail (`edge_dis_width`, `edge_dis_peak`) are unmet at every crossing, as at every
+corner.
 
 Since the first energy attempt on the timing block (commit 5a3511f), PREN rises 16 ps
 ahead of DRV at ss 1.98 V, where it had risen 3 ps after DRV in the run on commit 8b9ef72. The second
@@ -350,6 +358,7 @@ history.
 | retention at ff | met: 0 errors in every sample at ff and fs (1 to 17 in 5 of 20 ff samples in the CI run of 104a99e) | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back; 4: the pacer that keeps the deck's steps short through every clocked cycle |
 | ml_fall, sense_settle, ml_match_margin | met: every one of the 200 runs has a value (0.23 to 0.86 ns, 3.16 to 3.34 ns, 423 mV or more) | 1: the prepare gate fixed the tt samples without value; 2: `rshunt` in the match-line bench, so that the operating point converges for every sample |
 | search_energy | 37.44 pJ against 25 pJ, 33.54 pJ without X cells (37.08 pJ with attempt 2 in the CI run of a7fa139) | 1: the timing block's line precharge gate (search_precharge_n) and hold gate (hold_n) cut from 49 and 29 um pMOS to 20 and 15 um, with the guard, read-line, lines-ready, drive, DRV and HOLD drivers cut to their lighter loads, and SAE held 1.9 ns after evaluate by a 6 um channel in place of 5.6 um: 37.40 pJ, 33.48 pJ without X cells (energy bench at tt with the timing block of commit 5a3511f on the benches of 0c36ae3, schematic periphery with the extracted row). The block's own share of the search fell from 20.1 to 17.9 pJ in a scratch copy of the timing bench at tt with a 0 V source in the supply of each device; the EVALG, BLPRE, DRV, HOLD, CLKI, PRE, SAE and PRECHN loads take 8.5 pJ of what is left; 2: the evaluate delay capacitor cut from 3 x 3 to 2.7 x 2.7 um, which shortens the compare window by 0.15 ns at tt and the X-cell current with it: 36.99 pJ, 33.51 pJ without X cells (energy bench at tt with the timing block of commit f3b1aec on the benches of 0c36ae3, schematic periphery with the extracted row), and 37.08 pJ in the CI run of a7fa139; it was reverted, because it put the compare window 0.165 ns under its bound at ss -40 C 1.62 V with low R and C (see Crossings) for 0.4 pJ; 3: the same capacitor at 2.5 x 2.5 um left 0.038 ns of `edge_compare_length` slack at ff in a scratch timing run, so it was not adopted. With attempt 1 alone every edge row of the timing bench is met at its corners, and `edge_line_precharge_slow` reads 0.618 ns at sf and 0.579 ns at fs against 0.617 and 0.584 ns before it. Before the attempts, the breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages. The per-device scratch copy of attempt 1 measured those stages one by one, and none of them draws a crowbar current of note, since the charge through each pull-up matches its node's capacitance. A second scratch run (the energy bench at tt on commit b2284f1, saving the channel current of each of the timing block's 119 pMOS with their source at VDD) gives 22.9 pJ through those channels in the same search cycle; its difference from the block's 19.9 pJ of net supply charge is not reconciled. By device: the EVALG driver 2.11 pJ and its first stage 0.45 pJ, the BLPRE driver 2.06 pJ, the BLPRE gate's pMOS on the read line 1.57 pJ, DRV 1.04 pJ, HOLD 1.04 and 0.81 pJ, the CLKI buffer 0.99 pJ, its late copy 0.97 pJ, the guard driver 0.82 pJ and the read line driver 0.74 pJ; every other device draws under 0.62 pJ. The next steps are a column reference precharge that stays off in a search (its 16 pull-ups of 12 um and their coupling capacitors switch with BLPRE in every search) and an earlier release, which need the read and array benches and the match-line bench |
+| edge_dis_width, edge_dis_peak | DIS above 0.9 VDD for 0 to 0.032 ns against 0.1 ns, and its peak 77.7 % of VDD at ss and 84.0 to 91.2 % elsewhere against 95 % (timing bench on commit 530e8bf) | the one inverter after the DIS gate does not take its 0.38 pF load to the rail in the 0.25 to 0.3 ns between the guard and the end of the guard window. The three-stage driver of commit 31d0bdb was tried in these sizes (first stage pull-up/pull-down, then second and output stages, in um): 1: 2/3, 16/8, 60/30: DIS 50 % at 0.59 ns at tt, past the 0.5 ns guard bound; 2: 5/3 and 8/3 with the same later stages: 0.11 to 0.15 ns at the rail at tt and ff, `edge_guard` slack -0.015 and 0.006 ns at tt; 3: 6 and 8 um pull-ups with 8 um pull-downs and 60/36 or 72/40 um outputs: 0.075 to 0.10 ns; 4: 12/3 with a 96/40 output: DIS fell after BLPRE's 50 % rise at tt; 5: 16/6, 30/20, 96/48: every edge row met, but `read_x_neighbours` at sf fell from 16.4 to 7.6 mV (read bench), and 16/10, 16/12 and 22/12 gave 10.3, 19.7 and 11.8 mV; 6: 20/14, 44/24, 96/64 (commit 31d0bdb): 0.133 to 0.186 ns at the rail, every edge row met, 0 wrong checks at ss and ff in the array bench, but in the CI run of commit c8a735e the whole macro read 2 held lines as fallen at sf (`function` 2 wrong checks of 1024). With DIS at the rail the lines start the line precharge lower, and since the nMOS precharge does not settle they end it lower against the column reference: in a scratch array run at sf with the lines saved, the lowest held line over its reference up to RDLAT was 0.4 mV over 21 reads, against 9.9 mV with one stage (and 20.9 mV on commit 43a1332). A rail DIS therefore needs a line precharge that settles, or a larger reference step, which the ss read time (2.8 ns against 3.0 ns) leaves little room for |
 | edge_line_precharge_slow at sf and fs | 0.618 and 0.579 ns against 0.7 ns (0.617 and 0.584 ns before the energy attempts) | 1: the RC stage lengthened to L 20 um; 2: L 21 um; 3: L 28 um (timing bench, scratch run): 0.767 and 0.726 ns at sf and fs, but the line then has 0.109 ns less than `edge_rdlat_rl` asks at tt (slack -0.109 ns), because RDLAT does not move with the precharge end; not adopted. Meeting it needs RDLAT later at tt, which the write-back's length at ss (0.224 ns slack) leaves little room for |
 | CI time | 55.5 minutes on 8 cores and 287.1 CPU minutes against 30 and 150 (48.5 and 242.7 minutes for the same benches in the CI run of a7fa139) | 1: the lean periphery (7,436 to 3,982 MOS); 2: the match-line operating point, which removed six 30-minute hangs (478 to 377.5 CPU minutes in the CI run of 749e40a, with the array and retention benches' shorter steps added); 3: device bypass in every run; 4: the retention pacer through 2 ns only after a CLK rise with no request, and the match-line trip search moved into the first write cycle (46 to 38 ns a run). Attempts 3 and 4 together took CI from 71.5 to 48.5 minutes and from 377.5 to 242.7 CPU minutes in the run of a7fa139, with summed run times of array 112 to 83, retention 108 to 66 and match-line 108 to 65 minutes; the run of f12f927 took 10 to 33 % longer in each bench with the same decks. The fastest array, match-line and retention runs of the f12f927 run alone add up to 192 CPU minutes (5 x 1,004 s, 200 x 15 s, 41 x 86 s), so faster runs cannot reach 150: the aim needs fewer devices or fewer time points a run. 60 of the 200 match-line runs are the temp=85 points of ff, sf and fs, which signoff runs apart from those corners' own runs at 85 C with the same deck and seed, and which give the same figures (CI run of 749e40a, ff sample 1 compared) |
 

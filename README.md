@@ -61,12 +61,14 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-Nothing here is signed off: the last CI run ended SIGNOFF OPEN for `shel`, with every open
-row listed in `signoff/pending`, and SIGNOFF PASS for the drawn row `shel_row`. The figures
-come from that run, `.ci/run` on a clean clone of commit f12f927 with an empty HOME (8 cores,
-24 GB, six runs in parallel); later commits change only documents and the pending list's
-reasons. The periphery is the schematic with estimated wire loads, and every full word row in
-the benches is the drawn row, extracted (capacitance only).
+Nothing here is signed off: CI ends SIGNOFF OPEN for `shel`, with every open row listed in
+`signoff/pending`, and SIGNOFF PASS for the drawn row `shel_row`. The table's figures are from
+the circuit of commit f12f927, before the timing block change of commit 530e8bf (the write
+drive gate takes the registered read through its own inverter) and before the routing table and
+the timing bench gained rows: `.ci/run` on a clean clone of f12f927 with an empty HOME (8
+cores, 24 GB, six runs in parallel). Only the edge rows added since carry figures of the
+current circuit, and they say so. The periphery is the schematic with estimated wire loads, and
+every full word row in the benches is the drawn row, extracted (capacitance only).
 
 | row | limit | result |
 |---|---|---|
@@ -76,12 +78,12 @@ the benches is the drawn row, extracted (capacitance only).
 | sense_settle | at most 3.5 ns | 3.16 to 3.34 ns in the same runs |
 | ml_match_margin | at least 250 mV, 85 C | 423 mV or more at every corner (mean less 3 sigma of 20 samples) |
 | read_time | at most 3.0 ns | 2.82 ns at ss, 0.35 to 1.15 ns elsewhere |
-| read_x_neighbours (own) | at least 0 mV | 16.4 mV or more at every corner; 33.5 mV or more in 20 samples at fs |
+| read_x_neighbours (own) | at least 0 mV | 16.4 mV or more at every corner on the read bench's sequence (word 0 read after a write of X into word 1, two columns); not met by every read of the whole macro, where the held line has been seen less than 35 mV over the column reference up to RDLAT at ff and sf with every trit read right (`doc/notes.md`); 33.5 mV or more in 20 samples at fs |
 | retention | 0 errors after 2 us | 0 in every sample at ff and fs (20 each) |
 | retention_sf (own) | 0 errors | 0 |
 | search_energy | at most 25 pJ | 37.44 pJ (33.54 pJ for the same search without X cells) |
 | colsense_offset, colsense_offset_rise (own) | 25 and 35 mV | 19.3 and 23.7 mV (3 sigma of 20 samples, tt) |
-| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.618 and 0.579 ns at sf and fs against 0.7) |
+| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.618 and 0.579 ns at sf and fs against 0.7); of the rows added since, `edge_dis_width` and `edge_dis_peak` are unmet (DIS above 0.9 VDD for 0 ns at tt, ss and sf, 0.002 ns at ff and 0.032 ns at fs against 0.1 ns, and its peak 77.7 % of VDD at ss and 84.0 to 91.2 % elsewhere against 95 %) and `edge_dis_spread` is met (0.41 to 1.37 % of VDD against 2 %), timing bench on commit 530e8bf |
 | faults | each planted fault caught | the read-clamp fault fails `read_x_neighbours` at every corner (-513 to -41 mV) |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
@@ -112,8 +114,8 @@ parallel:
 | colsense | 20 | 4 to 6 s | about 0.3 GB | 1.7 min |
 
 The memory of the smaller benches is from scratch runs of the same decks. The shortfall is
-listed in `signoff/pending`. The crossings (`make crossings`, outside CI) were run on commit
-f12f927, and `doc/notes.md` gives their figures.
+listed in `signoff/pending`. The crossings (`make crossings`, outside CI) were last run on the
+circuits of commit 530e8bf, and `doc/notes.md` gives their figures.
 
 ## Running it
 

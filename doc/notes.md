@@ -88,6 +88,15 @@ The bit line carries about 87 fF at tt (93 fF at ss): 20 fF of estimated wire, 4
 the 16 cells, 5.1 fF of latch input, 6.4 fF of pull-up and discharge and about 14 fF from the
 other driver devices.
 
+In reads of the whole macro the held line stands closer to the reference than in the read
+bench's one sequence (word 0 read after a write of X into word 1). In scratch array runs
+(`signoff sim`) on the circuits of commit 530e8bf, with the lines and column references
+saved, the lowest held line over its reference up to RDLAT over the 21 reads of the routing
+table was 42.1 mV at tt, 102.4 mV at ss, 12.1 mV at ff, 9.9 mV at sf and 85.2 mV at fs. At
+ff 16 of the 21 reads and at sf 10 came under the 35 mV bound of `colsense_offset_rise`
+before RDLAT, the bound that `read_x_neighbours` measures against; those runs read every
+trit right.
+
 ### Read clamp
 In a read the unselected words keep their XOR precharge on, and only the selected word's
 PREN goes off, just before its RL rises. An unselected cell with a stored high then feeds its falling line

@@ -329,21 +329,20 @@ ff 1.62 V the ff bounds, and where the process has no bound it prints no slack.
 | edge_sel_margin (ns) | 0.188 | 0.159 | 0.225 | 0.152 |
 | read and edge errors | 0 | 0 | 0 | 0 |
 
-Misses, in bold, all listed under `crossings` in `signoff/pending`: at ff 1.62 V the held
-line of a read keeps less than the column latch's 35 mV offset bound over the reference
-before RDLAT (every trit was still read right in these runs); the latch's offset estimate is
-over 25 mV at three crossings, from only two samples; at ss with low R and C the DIS peaks of
-the reads, writes and refreshes spread over 2.39 % of VDD, the two cycles after no request
-being the lowest (68.5 and 68.7 %), and in a write WLEN rises for the write-back 17 ps before
-the selected word's RL is high; the line precharge at ff 1.62 V is as short as at fs, and
-`edge_line_precharge_slow` also names the 1.62 V corners there (0.498 ns against 0.7 ns).
-DIS peaks at 68.5 % of VDD at ss with low R and C, about where the reads after a cycle with
-no request failed at ss before the request was decoded early (67 %), and the array bench is
-not run at the crossings. The compare window at ss 1.98 V is 1.70 ns, shorter than the 2.4 ns
-bound that the timing bench takes from ss, while the match line falls there in 0.34 ns. None
-of the misses is mended yet, and none is a row of the project's own configuration. The DIS
-rows at the rail (`edge_dis_width`, `edge_dis_peak`) are unmet at every crossing, as at every
-corner.
+Misses, in bold, all listed under `crossings` in `signoff/pending`: at ff 1.62 V the held line
+of a read keeps less than the column latch's 35 mV offset bound over the reference before RDLAT
+(every trit was still read right in these runs); the latch's offset estimate is over 25 mV at
+three crossings, from only two samples; at ss with low R and C the DIS peaks of the reads,
+writes and refreshes spread over 2.39 % of VDD, the two cycles after no request being the
+lowest (68.5 and 68.7 %, about where the reads after a cycle with no request failed at ss
+before the request was decoded early, at 67 %, and the array bench is not run at the
+crossings), and in a write WLEN rises for the write-back 17 ps before the selected word's RL is
+high; the line precharge at ff 1.62 V is as short as at fs, and `edge_line_precharge_slow` also
+names the 1.62 V corners there (0.498 ns against 0.7 ns). The compare window at ss 1.98 V is
+1.70 ns, shorter than the 2.4 ns bound that the timing bench takes from ss, while the match
+line falls there in 0.34 ns. None of the misses is mended yet, and none is a row of the
+project's own configuration. The DIS rows at the rail (`edge_dis_width`, `edge_dis_peak`) are
+unmet at every crossing, as at every corner.
 
 Since the first energy attempt on the timing block (commit 5a3511f), PREN rises 16 ps
 ahead of DRV at ss 1.98 V, where it had risen 3 ps after DRV in the run on commit 8b9ef72. The second

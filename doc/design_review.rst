@@ -164,7 +164,7 @@ Review of the first circuit
 The first circuit was reviewed by reading its netlists and waveforms, rerunning its benches,
 running the whole CI on a clean clone and running the array bench on a table kept apart from
 the project. Results below name their run: the CI run of commit 97540dd, which was stopped after its
-whole-macro runs, a ``signoff sim`` run of one bench, the CI run of commit 749e40a, or the CI run of commit f12f927.
+whole-macro runs, a ``signoff sim`` run of one bench, or the CI run of commit 749e40a, f12f927 or b32a43f.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ whole-macro runs, a ``signoff sim`` run of one bench, the CI run of commit 749e4
      - serious
      - A transistor-level periphery of 3,961 MOS, and ``.ci/run`` sizes its parallel runs to
        the machine's memory and cores.
-     - The README's times and memory of the CI run. 3,982 MOS. CI run of commit f12f927: 55.5 minutes on 8 cores, 287.1 CPU minutes and 3.46 GB at most in one run, open against 30 minutes and 150 CPU minutes (``signoff/pending``).
+     - The README's times and memory of the CI run. 3,984 MOS. CI run of commit b32a43f: 59.0 minutes on 8 cores, 313.9 CPU minutes and 3.46 GB at most in one run, open against 30 minutes and 150 CPU minutes (``signoff/pending``).
    * - R4
      - Seven edge rows pending, and the array read 9 trits wrong at fs.
      - serious
@@ -222,7 +222,7 @@ whole-macro runs, a ``signoff sim`` run of one bench, the CI run of commit 749e4
      - The crossings had not been run.
      - open
      - ``make crossings`` runs each block's shortest bench at the crossings.
-     - Run on commit f12f927, figures in ``doc/notes.md``; seven misses, none mended yet, listed under ``crossings`` in ``signoff/pending``.
+     - Run on the circuits of commit 530e8bf, figures in ``doc/notes.md``; eight misses, none mended yet, listed under ``crossings`` in ``signoff/pending``.
 
 Review of the revised plan
 --------------------------
@@ -242,7 +242,7 @@ Review of the revised plan
      - Column latch against a tracking reference, less bit-line capacitance, a short line
        hold (compare start to release about 1.6 ns at tt), and the X budget on the real hold.
      - ``make devices``, ``read_time`` and ``search_energy``, with ``e_search_nox_pj`` beside
-       it. CI run of commit f12f927: ``read_time`` met (2.82 ns at ss); ``search_energy`` 37.44 pJ, 33.54 pJ without X cells, open.
+       it. CI run of commit b32a43f: ``read_time`` met (2.82 ns at ss); ``search_energy`` 37.46 pJ, 33.54 pJ without X cells, open.
    * - 12
      - A wide, short Tw gains little in a real write, because the line reaches only the
        precharge level.
@@ -261,7 +261,7 @@ Review of the revised plan
      - serious
      - The X-neighbour margin is sampled at fs only, and the clamp fault stays on the unsampled
        row.
-     - The README's times. CI run of commit f12f927: 287.1 CPU minutes against 150, open (``ci_time``).
+     - The README's times. CI run of commit b32a43f: 313.9 CPU minutes against 150, open (``ci_time``).
    * - 15
      - The suggested model fault cannot be caught by ``model_match_delay``.
      - serious

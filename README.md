@@ -61,30 +61,29 @@ the internal enables and their edges are described in `doc/cycle.md`.
 
 ## Results
 
-Nothing here is signed off: CI ends SIGNOFF OPEN for `shel`, with every open row listed in
-`signoff/pending`, and SIGNOFF PASS for the drawn row `shel_row`. The table's figures are from
-the circuit of commit f12f927, before the timing block change of commit 530e8bf (the write
-drive gate takes the registered read through its own inverter) and before the routing table and
-the timing bench gained rows: `.ci/run` on a clean clone of f12f927 with an empty HOME (8
-cores, 24 GB, six runs in parallel). Only the edge rows added since carry figures of the
-current circuit, and they say so. The periphery is the schematic with estimated wire loads, and
-every full word row in the benches is the drawn row, extracted (capacitance only).
+Nothing here is signed off: the last CI run ended SIGNOFF OPEN for `shel`, with every open
+row listed in `signoff/pending`, and SIGNOFF PASS for the drawn row `shel_row`. The figures
+come from that run, `.ci/run` on a clean clone of commit b32a43f with an empty HOME (8 cores,
+six runs in parallel), whose circuits and benches are those of commit 530e8bf; later commits
+change only documents and the pending list's reasons. The periphery is the schematic with
+estimated wire loads, and every full word row in the benches is the drawn row, extracted
+(capacitance only).
 
 | row | limit | result |
 |---|---|---|
-| function_typical | 0 wrong checks | 0 of 928 at tt |
-| function | 0 wrong checks at every corner | 0 of 928 at tt, ss, ff, sf and fs |
-| ml_fall | at most 2.0 ns | 0.23 to 0.86 ns in all 100 runs (20 samples at each corner) |
+| function_typical | 0 wrong checks | 0 of 1024 at tt |
+| function | 0 wrong checks at every corner | 0 of 1024 at tt, ss, ff, sf and fs |
+| ml_fall | at most 2.0 ns | 0.23 to 0.64 ns in all 100 runs (20 samples at each corner) |
 | sense_settle | at most 3.5 ns | 3.16 to 3.34 ns in the same runs |
-| ml_match_margin | at least 250 mV, 85 C | 423 mV or more at every corner (mean less 3 sigma of 20 samples) |
-| read_time | at most 3.0 ns | 2.82 ns at ss, 0.35 to 1.15 ns elsewhere |
-| read_x_neighbours (own) | at least 0 mV | 16.4 mV or more at every corner on the read bench's sequence (word 0 read after a write of X into word 1, two columns); not met by every read of the whole macro, where the held line has been seen less than 35 mV over the column reference up to RDLAT at ff and sf with every trit read right (`doc/notes.md`); 33.5 mV or more in 20 samples at fs |
+| ml_match_margin | at least 250 mV, 85 C | 418 mV or more at every corner (mean less 3 sigma of 20 samples) |
+| read_time | at most 3.0 ns | 2.82 ns at ss, 0.35 to 1.12 ns elsewhere |
+| read_x_neighbours (own) | at least 0 mV | 3.7 mV at sf and 21.1 mV or more at the other corners on the read bench's sequence (word 0 read after a write of X into word 1, two columns); not met by every read of the whole macro, where the held line has been seen less than 35 mV over the column reference up to RDLAT at ff and sf with every trit read right (`doc/notes.md`); 29.1 mV or more in 20 samples at fs |
 | retention | 0 errors after 2 us | 0 in every sample at ff and fs (20 each) |
 | retention_sf (own) | 0 errors | 0 |
-| search_energy | at most 25 pJ | 37.44 pJ (33.54 pJ for the same search without X cells) |
+| search_energy | at most 25 pJ | 37.46 pJ (33.54 pJ for the same search without X cells) |
 | colsense_offset, colsense_offset_rise (own) | 25 and 35 mV | 19.3 and 23.7 mV (3 sigma of 20 samples, tt) |
-| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.618 and 0.579 ns at sf and fs against 0.7); of the rows added since, `edge_dis_width` and `edge_dis_peak` are unmet (DIS above 0.9 VDD for 0 ns at tt, ss and sf, 0.002 ns at ff and 0.032 ns at fs against 0.1 ns, and its peak 77.7 % of VDD at ss and 84.0 to 91.2 % elsewhere against 95 %) and `edge_dis_spread` is met (0.41 to 1.37 % of VDD against 2 %), timing bench on commit 530e8bf |
-| faults | each planted fault caught | the read-clamp fault fails `read_x_neighbours` at every corner (-513 to -41 mV) |
+| edge rows (own) | edge table | every row met at every corner but `edge_line_precharge_slow` (0.618 and 0.579 ns at sf and fs against 0.7), `edge_dis_width` (DIS above 0.9 VDD for 0 ns at tt, ss and sf, 0.002 ns at ff and 0.032 ns at fs against 0.1 ns) and `edge_dis_peak` (77.7 % of VDD at ss and 84.0 to 91.2 % elsewhere against 95 %); `edge_dis_spread` 0.41 to 1.37 % of VDD against 2 % |
+| faults | each planted fault caught | the read-clamp fault fails `read_x_neighbours` at every corner (-518 to -43 mV) |
 
 The word row is drawn in Magic (`layout/shel_row.tcl`) and signed off alone by
 `signoff run signoff/shel_row.toml`: zero DRC errors in both decks, an LVS match, and the
@@ -95,27 +94,27 @@ row's own match-line fall at tt, ss and ff on the extracted row. It is 96.58 x 6
 
 ### Run time
 
-The CI run of commit f12f927 took 55.5 minutes on 8 cores and 287.1 CPU minutes (user plus
+The CI run of commit b32a43f took 59.0 minutes on 8 cores and 313.9 CPU minutes (user plus
 system), with a peak of 3.46 GB in one ngspice run (`/usr/bin/time -v .ci/run`). The aims
-are 30 minutes and 150 CPU minutes, and at this rate CI would need about two and a half
-hours on a 2-core machine. The same command on commit a7fa139, whose benches are the same
-and whose timing block differs by one capacitor, took 48.5 minutes and 242.7 CPU minutes,
-with every bench 9 to 25 % faster. Each bench's runs in the run of f12f927, with six in
-parallel:
+are 30 minutes and 150 CPU minutes, and at this rate CI would need about 2.6 hours on a
+2-core machine. The CI run of commit f12f927, before the routing table and the timing bench
+gained rows, took 55.5 minutes and 287.1 CPU minutes. Each bench's runs in the run of
+b32a43f, with six in parallel:
 
 | bench | runs | time a run | memory a run | sum of run times |
 |---|---|---|---|---|
-| array (whole macro) | 5 | 17 to 20 min | 3.46 GB | 91 min |
-| retention | 41 | 86 to 133 s | about 1.5 GB | 76 min |
-| mlsense | 200 | 15 to 36 s | about 1.0 GB | 83 min |
-| energy (whole macro) | 1 | 13.7 min | 3.46 GB | 13.7 min |
-| read | 25 | 19 to 39 s | about 0.9 GB | 10 min |
-| timing | 5 | 67 to 84 s | about 1.5 GB | 6.5 min |
-| colsense | 20 | 4 to 6 s | about 0.3 GB | 1.7 min |
+| array (whole macro) | 5 | 20 to 23 min | 3.46 GB | 108 min |
+| retention | 41 | 100 to 141 s | about 1.5 GB | 81 min |
+| mlsense | 200 | 16 to 38 s | about 1.0 GB | 82 min |
+| energy (whole macro) | 1 | 14.2 min | 3.46 GB | 14.2 min |
+| read | 25 | 25 to 36 s | about 0.9 GB | 13 min |
+| timing | 5 | 103 to 133 s | about 1.5 GB | 9.9 min |
+| colsense | 20 | 4 to 8 s | about 0.3 GB | 1.8 min |
 
-The memory of the smaller benches is from scratch runs of the same decks. The shortfall is
-listed in `signoff/pending`. The crossings (`make crossings`, outside CI) were last run on the
-circuits of commit 530e8bf, and `doc/notes.md` gives their figures.
+The memory of the smaller benches is from earlier scratch runs of their decks, not from this
+run; a run's time is from its log's start to its end. The shortfall is listed in
+`signoff/pending`. The crossings (`make crossings`, outside CI) were last run on the circuits
+of commit 530e8bf, and `doc/notes.md` gives their figures.
 
 ## Running it
 

@@ -95,7 +95,8 @@ saved, the lowest held line over its reference up to RDLAT over the 21 reads of 
 table was 42.1 mV at tt, 102.4 mV at ss, 12.1 mV at ff, 9.9 mV at sf and 85.2 mV at fs. At
 ff 16 of the 21 reads and at sf 10 came under the 35 mV bound of `colsense_offset_rise`
 before RDLAT, the bound that `read_x_neighbours` measures against; those runs read every
-trit right.
+trit right. On the read bench's sequence the same circuits keep 3.7 mV over that bound at sf
+(CI run of commit b32a43f), where those of commit f12f927 kept 16.4 mV (CI run of f12f927).
 
 ### Read clamp
 In a read the unselected words keep their XOR precharge on, and only the selected word's
@@ -355,8 +356,8 @@ buys the ss read with the margin at that crossing.
 
 ## Missed limits and attempts
 
-Figures are from the CI run of commit f12f927 (schematic periphery, extracted row) unless the
-row names another run. The first four rows are met in that run and stay here for their
+Figures are from the CI run of commit b32a43f, on the circuits of commit 530e8bf (schematic
+periphery, extracted row), unless the row names another run. The first four rows are met in that run and stay here for their
 history.
 
 | row | figure | attempts |
@@ -364,10 +365,10 @@ history.
 | read_time at ss -40 C | met: 2.82 ns against 3.0 ns (3.76 ns in the CI run of 104a99e) | 1: Tc 2/1, reverted; 2: Tc 1.8/1.0 with Tw 2/0.15, the VDD write-back and the column latch, 17.09 to 3.75 ns once RL overlaps the line precharge and the reference step is doubled; 3: the reference step cut to 2.6 and 2.5 um (read bench): 2.99 and 2.84 ns at ss, but writes stored X at ff, at fs, and in 2 of 4 mismatch samples at fs, because the code-0 line then floated in writes; 4: with HOLD in writes, the step cut to 2.7 and 2.5 um (read bench, 2 samples at fs): 3.11 and 2.80 ns at ss, and every read and write right at every corner; at ff the falling line was already under the reference when the line precharge ended, which the read measurement then counted as no read, and now counts as read at the precharge's end (0.35 ns at ff). The step is 2.5 um; the X-neighbour margin it leaves at the ff 1.62 V crossing is listed under Crossings |
 | function at tt, sf, fs and ff | met: 0 wrong checks at every corner (16, 5, 3 and 87 in the CI run of 104a99e) | 1: the line precharge lengthened; 2: the reference step doubled; 3: the PRE prepare gate on the guard; 4: HOLD in writes and a sharp RDLAT; 5: RDLAT and the write-back on one capture threshold; 6: the array bench's step cut from 1 ns to 0.1 ns, which removed every miss left (see the array row of the design failures) |
 | retention at ff | met: 0 errors in every sample at ff and fs (1 to 17 in 5 of 20 ff samples in the CI run of 104a99e) | 1: the deck's write windows in time order; 2: HOLD in writes and a sharp RDLAT (nominal met); 3: one capture threshold for RDLAT and the write-back; 4: the pacer that keeps the deck's steps short through every clocked cycle |
-| ml_fall, sense_settle, ml_match_margin | met: every one of the 200 runs has a value (0.23 to 0.86 ns, 3.16 to 3.34 ns, 423 mV or more) | 1: the prepare gate fixed the tt samples without value; 2: `rshunt` in the match-line bench, so that the operating point converges for every sample |
-| search_energy | 37.44 pJ against 25 pJ, 33.54 pJ without X cells (37.08 pJ with attempt 2 in the CI run of a7fa139) | 1: the timing block's line precharge gate (search_precharge_n) and hold gate (hold_n) cut from 49 and 29 um pMOS to 20 and 15 um, with the guard, read-line, lines-ready, drive, DRV and HOLD drivers cut to their lighter loads, and SAE held 1.9 ns after evaluate by a 6 um channel in place of 5.6 um: 37.40 pJ, 33.48 pJ without X cells (energy bench at tt with the timing block of commit 5a3511f on the benches of 0c36ae3, schematic periphery with the extracted row). The block's own share of the search fell from 20.1 to 17.9 pJ in a scratch copy of the timing bench at tt with a 0 V source in the supply of each device; the EVALG, BLPRE, DRV, HOLD, CLKI, PRE, SAE and PRECHN loads take 8.5 pJ of what is left; 2: the evaluate delay capacitor cut from 3 x 3 to 2.7 x 2.7 um, which shortens the compare window by 0.15 ns at tt and the X-cell current with it: 36.99 pJ, 33.51 pJ without X cells (energy bench at tt with the timing block of commit f3b1aec on the benches of 0c36ae3, schematic periphery with the extracted row), and 37.08 pJ in the CI run of a7fa139; it was reverted, because it put the compare window 0.165 ns under its bound at ss -40 C 1.62 V with low R and C (see Crossings) for 0.4 pJ; 3: the same capacitor at 2.5 x 2.5 um left 0.038 ns of `edge_compare_length` slack at ff in a scratch timing run, so it was not adopted. With attempt 1 alone every edge row of the timing bench is met at its corners, and `edge_line_precharge_slow` reads 0.618 ns at sf and 0.579 ns at fs against 0.617 and 0.584 ns before it. Before the attempts, the breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages. The per-device scratch copy of attempt 1 measured those stages one by one, and none of them draws a crowbar current of note, since the charge through each pull-up matches its node's capacitance. A second scratch run (the energy bench at tt on commit b2284f1, saving the channel current of each of the timing block's 119 pMOS with their source at VDD) gives 22.9 pJ through those channels in the same search cycle; its difference from the block's 19.9 pJ of net supply charge is not reconciled. By device: the EVALG driver 2.11 pJ and its first stage 0.45 pJ, the BLPRE driver 2.06 pJ, the BLPRE gate's pMOS on the read line 1.57 pJ, DRV 1.04 pJ, HOLD 1.04 and 0.81 pJ, the CLKI buffer 0.99 pJ, its late copy 0.97 pJ, the guard driver 0.82 pJ and the read line driver 0.74 pJ; every other device draws under 0.62 pJ. The next steps are a column reference precharge that stays off in a search (its 16 pull-ups of 12 um and their coupling capacitors switch with BLPRE in every search) and an earlier release, which need the read and array benches and the match-line bench |
+| ml_fall, sense_settle, ml_match_margin | met: every one of the 200 runs has a value (0.23 to 0.64 ns, 3.16 to 3.34 ns, 418 mV or more) | 1: the prepare gate fixed the tt samples without value; 2: `rshunt` in the match-line bench, so that the operating point converges for every sample |
+| search_energy | 37.46 pJ against 25 pJ, 33.54 pJ without X cells (37.44 pJ in the CI run of f12f927, 37.08 pJ with attempt 2 in the CI run of a7fa139) | 1: the timing block's line precharge gate (search_precharge_n) and hold gate (hold_n) cut from 49 and 29 um pMOS to 20 and 15 um, with the guard, read-line, lines-ready, drive, DRV and HOLD drivers cut to their lighter loads, and SAE held 1.9 ns after evaluate by a 6 um channel in place of 5.6 um: 37.40 pJ, 33.48 pJ without X cells (energy bench at tt with the timing block of commit 5a3511f on the benches of 0c36ae3, schematic periphery with the extracted row). The block's own share of the search fell from 20.1 to 17.9 pJ in a scratch copy of the timing bench at tt with a 0 V source in the supply of each device; the EVALG, BLPRE, DRV, HOLD, CLKI, PRE, SAE and PRECHN loads take 8.5 pJ of what is left; 2: the evaluate delay capacitor cut from 3 x 3 to 2.7 x 2.7 um, which shortens the compare window by 0.15 ns at tt and the X-cell current with it: 36.99 pJ, 33.51 pJ without X cells (energy bench at tt with the timing block of commit f3b1aec on the benches of 0c36ae3, schematic periphery with the extracted row), and 37.08 pJ in the CI run of a7fa139; it was reverted, because it put the compare window 0.165 ns under its bound at ss -40 C 1.62 V with low R and C (see Crossings) for 0.4 pJ; 3: the same capacitor at 2.5 x 2.5 um left 0.038 ns of `edge_compare_length` slack at ff in a scratch timing run, so it was not adopted. With attempt 1 alone every edge row of the timing bench is met at its corners, and `edge_line_precharge_slow` reads 0.618 ns at sf and 0.579 ns at fs against 0.617 and 0.584 ns before it. Before the attempts, the breakdown by block from a scratch run of the energy bench at tt on commit 69fa7e5 (a copy of the macro and array netlists with a 0 V source in each block's supply, the bench's former 1 ns maximum step; 39.64 pJ in all, as in the CI run of that commit): timing block 19.9 pJ, the 16 rows 11.2 pJ, bit-line drivers 5.75 pJ (0.86 pJ in the search without X cells), word-line drivers 1.93 pJ, input registers 0.56 pJ, reference divider 0.27 pJ, column latches 0.01 pJ. 10.1 pJ of the timing block's share is drawn in the first nanosecond after the CLK rise. By a hand estimate from the loads written in the timing schematic, the enables that switch in a search (about 2.5 pF, each charged once) take about 8 pJ, so about 12 pJ would be the block's own stages. The per-device scratch copy of attempt 1 measured those stages one by one, and none of them draws a crowbar current of note, since the charge through each pull-up matches its node's capacitance. A second scratch run (the energy bench at tt on commit b2284f1, saving the channel current of each of the timing block's 119 pMOS with their source at VDD) gives 22.9 pJ through those channels in the same search cycle; its difference from the block's 19.9 pJ of net supply charge is not reconciled. By device: the EVALG driver 2.11 pJ and its first stage 0.45 pJ, the BLPRE driver 2.06 pJ, the BLPRE gate's pMOS on the read line 1.57 pJ, DRV 1.04 pJ, HOLD 1.04 and 0.81 pJ, the CLKI buffer 0.99 pJ, its late copy 0.97 pJ, the guard driver 0.82 pJ and the read line driver 0.74 pJ; every other device draws under 0.62 pJ. The next steps are a column reference precharge that stays off in a search (its 16 pull-ups of 12 um and their coupling capacitors switch with BLPRE in every search) and an earlier release, which need the read and array benches and the match-line bench |
 | edge_dis_width, edge_dis_peak | DIS above 0.9 VDD for 0 to 0.032 ns against 0.1 ns, and its peak 77.7 % of VDD at ss and 84.0 to 91.2 % elsewhere against 95 % (timing bench on commit 530e8bf) | the one inverter after the DIS gate does not take its 0.38 pF load to the rail in the 0.25 to 0.3 ns between the guard and the end of the guard window. The three-stage driver of commit 31d0bdb was tried in these sizes (first stage pull-up/pull-down, then second and output stages, in um): 1: 2/3, 16/8, 60/30: DIS 50 % at 0.59 ns at tt, past the 0.5 ns guard bound; 2: 5/3 and 8/3 with the same later stages: 0.11 to 0.15 ns at the rail at tt and ff, `edge_guard` slack -0.015 and 0.006 ns at tt; 3: 6 and 8 um pull-ups with 8 um pull-downs and 60/36 or 72/40 um outputs: 0.075 to 0.10 ns; 4: 12/3 with a 96/40 output: DIS fell after BLPRE's 50 % rise at tt; 5: 16/6, 30/20, 96/48: every edge row met, but `read_x_neighbours` at sf fell from 16.4 to 7.6 mV (read bench), and 16/10, 16/12 and 22/12 gave 10.3, 19.7 and 11.8 mV; 6: 20/14, 44/24, 96/64 (commit 31d0bdb): 0.133 to 0.186 ns at the rail, every edge row met, 0 wrong checks at ss and ff in the array bench, but in the CI run of commit c8a735e the whole macro read 2 held lines as fallen at sf (`function` 2 wrong checks of 1024). With DIS at the rail the lines start the line precharge lower, and since the nMOS precharge does not settle they end it lower against the column reference: in a scratch array run at sf with the lines saved, the lowest held line over its reference up to RDLAT was 0.4 mV over 21 reads, against 9.9 mV with one stage (and 20.9 mV on commit 43a1332). A rail DIS therefore needs a line precharge that settles, or a larger reference step, which the ss read time (2.8 ns against 3.0 ns) leaves little room for |
 | edge_line_precharge_slow at sf and fs | 0.618 and 0.579 ns against 0.7 ns (0.617 and 0.584 ns before the energy attempts) | 1: the RC stage lengthened to L 20 um; 2: L 21 um; 3: L 28 um (timing bench, scratch run): 0.767 and 0.726 ns at sf and fs, but the line then has 0.109 ns less than `edge_rdlat_rl` asks at tt (slack -0.109 ns), because RDLAT does not move with the precharge end; not adopted. Meeting it needs RDLAT later at tt, which the write-back's length at ss (0.224 ns slack) leaves little room for |
-| CI time | 55.5 minutes on 8 cores and 287.1 CPU minutes against 30 and 150 (48.5 and 242.7 minutes for the same benches in the CI run of a7fa139) | 1: the lean periphery (7,436 to 3,982 MOS); 2: the match-line operating point, which removed six 30-minute hangs (478 to 377.5 CPU minutes in the CI run of 749e40a, with the array and retention benches' shorter steps added); 3: device bypass in every run; 4: the retention pacer through 2 ns only after a CLK rise with no request, and the match-line trip search moved into the first write cycle (46 to 38 ns a run). Attempts 3 and 4 together took CI from 71.5 to 48.5 minutes and from 377.5 to 242.7 CPU minutes in the run of a7fa139, with summed run times of array 112 to 83, retention 108 to 66 and match-line 108 to 65 minutes; the run of f12f927 took 10 to 33 % longer in each bench with the same decks. The fastest array, match-line and retention runs of the f12f927 run alone add up to 192 CPU minutes (5 x 1,004 s, 200 x 15 s, 41 x 86 s), so faster runs cannot reach 150: the aim needs fewer devices or fewer time points a run. 60 of the 200 match-line runs are the temp=85 points of ff, sf and fs, which signoff runs apart from those corners' own runs at 85 C with the same deck and seed, and which give the same figures (CI run of 749e40a, ff sample 1 compared) |
+| CI time | 59.0 minutes on 8 cores and 313.9 CPU minutes against 30 and 150 (55.5 and 287.1 in the CI run of f12f927, before the array bench made 1024 checks and the timing bench 17 cycles; 48.5 and 242.7 for the benches of f12f927 in the CI run of a7fa139) | 1: the lean periphery (7,436 to 3,982 MOS); 2: the match-line operating point, which removed six 30-minute hangs (478 to 377.5 CPU minutes in the CI run of 749e40a, with the array and retention benches' shorter steps added); 3: device bypass in every run; 4: the retention pacer through 2 ns only after a CLK rise with no request, and the match-line trip search moved into the first write cycle (46 to 38 ns a run). Attempts 3 and 4 together took CI from 71.5 to 48.5 minutes and from 377.5 to 242.7 CPU minutes in the run of a7fa139, with summed run times of array 112 to 83, retention 108 to 66 and match-line 108 to 65 minutes; the run of f12f927 took 10 to 33 % longer in each bench with the same decks. The fastest array, match-line and retention runs of the b32a43f run alone add up to 222 CPU minutes (5 x 1,209 s, 200 x 16 s, 41 x 100 s), so faster runs cannot reach 150: the aim needs fewer devices or fewer time points a run. 60 of the 200 match-line runs are the temp=85 points of ff, sf and fs, which signoff runs apart from those corners' own runs at 85 C with the same deck and seed, and which give the same figures (CI run of 749e40a, ff sample 1 compared) |
 
 Each of the three open rows has at least three recorded attempts. None is claimed out of reach by design. The CI time is out of reach with the present decks, by the run times above.
